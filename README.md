@@ -1,0 +1,71 @@
+# orpine-sizer
+
+orpine-sizer is a Tcl tool that sizes Gm-C filter IP on IHP SG13G2. It reads a
+specification in Tcl dict form, characterises the kit's devices with ngspice,
+sizes the block, and writes a sized ngspice netlist, a Magic Tcl script that
+draws the layout and a sizing report. Every figure that it predicts is
+re-simulated in ngspice.
+
+The tool is proved by the lowpass biquad gmc_biquad, which is taken through
+layout and sign-off, and by the Pierce crystal-oscillator core pierce_xo at
+schematic level.
+
+## 1 Status
+
+The first transconductor cell, gm_cell, is in place. Its netlist is
+hand-written in templates/gm_cell.spice, and layout/gm_cell.tcl draws its
+layout with the kit's device generators. The spec reader, the
+characterisation, the sizer and the biquad are not built yet. Everything that
+is not met or not built yet is listed in signoff/pending, which `make test`
+prints.
+
+## 2 Tools
+
+The tools below must be on PATH. They come with the machine image, and
+.ci/run stops with a message when one is missing.
+
+| Tool | Used for |
+|---|---|
+| ngspice | testbenches, with the kit's .spiceinit |
+| Magic | layout drawing in batch, and extraction inside signoff |
+| Netgen | LVS inside signoff |
+| KLayout | the kit's DRC deck inside signoff |
+| tclsh 8.6 with tcllib | the tool and its tests |
+| signoff | the project's sign-off |
+
+`signoff` is the project's sign-off command. It runs the kit's DRC and LVS,
+extracts parasitics, simulates the benches on the extracted netlists and
+holds every figure against the specification table in
+signoff/gmc_biquad.limits.toml and signoff/pierce_xo.limits.toml. A block is
+signed off only when the last line of `signoff run` is SIGNOFF PASS. SIGNOFF
+OPEN means that everything that failed stands in signoff/pending.
+
+PDK_ROOT must point at the kit installation, and PDK must be ihp-sg13g2 (the
+Makefile sets it).
+
+## 3 Commands
+
+Two commands do all the set-up on a fresh machine.
+
+| Command | Does |
+|---|---|
+| `make` | draws the gm_cell layout into build/layout |
+| `make test` | runs the Tcl tests, builds every layout from source, runs `signoff run` on both configurations and prints signoff/pending |
+
+`make test` fails when a test outside tests/known_misses fails or when a
+signoff run ends in SIGNOFF FAIL or SIGNOFF ERROR. CI calls .ci/run, which
+installs the Debian packages it needs and then calls `make test`.
+
+## 4 Repository
+
+The folders are listed below.
+
+| Path | Contents |
+|---|---|
+| templates/ | hand-written netlists of the cells |
+| layout/ | Magic Tcl drawing procedures and cell scripts |
+| benches/ | ngspice decks |
+| lib/orpine/ | Tcl packages |
+| signoff/ | signoff configurations, the locked limits and the pending list |
+| doc/ | design notes and the design review table |
+| tests/ | all.tcl, cases/ (own inputs), fixtures/ (files taken from elsewhere), faults/, known_misses |
