@@ -1,0 +1,208 @@
+========================
+gmc_biquad design review
+========================
+
+1 Design under review
+=====================
+
+The block under review is gmc_biquad, a fully differential Gm-C lowpass
+biquad at 1.2 V with f0 = 1.59 MHz and Q = 0.707, built from four identical
+gm_cell transconductors, two common-mode feedback amplifiers and floating
+cap_cmim arrays with C1 = 2 C2 (orpine-sizer architecture, section 1). Its
+figures are held against the rows of the specification.
+
+The project is at step 1 of the release plan (orpine-sizer architecture,
+section 8). The first cut of gm_cell is being built with its ngspice test
+tests/gm_cell.test, which checks Gm at tt within 10 % of 80 uS and against half
+the device gm, and the headroom VDS >= VDSsat + 50 mV at ss_hot with the tail
+current raised until Gm is back at its tt value. Both checks cover gm_cell
+only. The other tests and runs named below are not built yet, apart from the
+studies of the second review, and each row names the release step that builds
+them.
+
+2 First review
+==============
+
+The table below keeps the findings of the first review (Design review of the
+orpine-sizer plan, section 2), each with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With I_tail = 2 Gm/(gm/ID) each pair gets half the current that
+       Gm = gm/2 needs, so f0 lands near 0.8 MHz instead of 1.59 MHz.
+     - high
+     - I_tail = 4 Gm/(gm/ID), pairs near gm/ID = 18, C2 of 5 pF to 6.6 pF and
+       the current budget redone.
+     - tests/gm_cell.test (a), gm_cell only. Unit test of the tail relation
+       against a one-cell AC run and prediction check of f0 at nominal vtune,
+       not built yet, step 4.
+   * - 2
+     - The load-gate net of each common-mode loop is internal to the flat
+       extracted block and a 0 V source in the schematic fails LVS, so
+       cmfb.pm_deg never prints and cmfb_phase_margin fails at every corner.
+     - high
+     - The cmfb bench is a command that copies the extracted netlist, moves
+       the load gates of each loop onto a new node and inserts a Tian probe
+       there.
+     - Test that exactly the expected gates moved and one comparison with a
+       probe drawn in the schematic, not built yet, step 6.
+   * - 3
+     - Halving C2 raises f0 by 1.38, and the trim pulls it back because the
+       V-to-I stage reaches almost zero current at vtune = 0.2 V, so f0_tuned
+       misses the fault while Q falls to about 0.52.
+     - high
+     - Fault cap_halved_q is caught by the q row. A designed tuning floor
+       between the ff_cold need (0.66 of the tt current scale) and the
+       halved-capacitor need at ff_cold (0.48) lets f0_tuned catch
+       cap_halved_f0, or it stays listed as a miss.
+     - Faults check of cap_halved_q and cap_halved_f0, not built yet, step 6.
+   * - 4
+     - At ss_hot cap_cmim is 10 % high, rppd 10 % and rhigh 25 %, which moves
+       the V-to-I current by 9 % to 20 % and the needed span by 14 %, while
+       characterisation read only the MOS corners and had no noise data.
+     - medium
+     - Characterisation measures one cap_cmim unit and squares of rppd and
+       rhigh per corner, and runs .noise on the swept devices.
+     - Test that a corner change of cap_cmim moves the predicted span, not
+       built yet, step 3. Prediction check of the integrated noise, not built
+       yet, step 4.
+   * - 5
+     - At equal currents the current-factor term is 1.6 % of the offset
+       variance at gm/ID = 10 against a 14 % scatter of the variance over
+       100 samples, so A_beta cannot be fitted from gate-voltage differences.
+     - medium
+     - Each sample also records the relative drain-current difference at
+       VGS = 1.2 V and VDS = 50 mV.
+     - Test of the fitted A_beta against the kit's factuo, not built yet,
+       step 3.
+   * - 6
+     - At sigma_out = 1.5 mV the mean +- 3 s of 30 samples passes 5 mV in
+       29 % of draws, and in 61 % at 1.67 mV.
+     - medium
+     - Size for sigma_out <= 5 mV / 3.81 = 1.31 mV and print the factor in the
+       report.
+     - Report line of the factor, not built yet, step 4. Offset row at tt,
+       ss_hot and ff_cold, not built yet, step 5 on the schematic and step 6
+       on the extracted layout.
+   * - 7
+     - At vcm = 0.6 V and ss_hot the trim doubles the tail current, pair VGS
+       reaches 0.55 V to 0.65 V and tail VDSsat 0.15 V to 0.22 V, so tail and
+       pair leave saturation and the trim cannot reach its Gm. Slow and cold
+       adds 50 mV to 70 mV of threshold.
+     - high
+     - vcm = 0.7 V, and the sizer checks tail VDS and load VSD against
+       VDSsat + 50 mV at the trimmed current at every corner and crossing.
+     - tests/gm_cell.test (b), gm_cell only. Sizer check with a case just past
+       the margin, not built yet, step 4. Crossing run at slow and cold, not
+       built yet, step 5.
+   * - 8
+     - A crossing miss found after its row has left signoff/pending can
+       neither be listed again nor added as a corner without failing CI, and
+       a spec corner list held equal to the locked one cannot carry a
+       crossing into the sizing.
+     - medium
+     - Crossings run on the schematic before any row is dropped, the spec
+       file's corners are a superset of the locked ones, and a crossing miss
+       narrows the row orpine:study:crossings.
+     - Test that the locked corners are in the spec file, not built yet,
+       step 2. Crossing run recorded in doc/, not built yet, step 5 on the
+       schematic and step 10 on the extracted layout.
+
+3 Second review
+===============
+
+A second review of the plan was made by reading only and raised five cases.
+Cases 1, 3 and 4 were run as short ngspice studies outside CI (Second review
+studies, sections 1 to 3). Cases 2 and 5 rest on analysis, because the spec
+reader and the sizer are not built yet (Second review studies, section 4). All
+five cases hold, and the table below lists them in the form of section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A cell at 100 mV peak differential needs 8 uA for its small-signal Gm
+       but can steer only its 7.05 uA half tail. With tanh cells the trimmed
+       biquad at 200 mVpp loses 2.83 dB at f0 and reaches HD3 of -19.4 dBc at
+       f0/5, while every binding row, dynamic range included, is measured
+       small-signal.
+     - high
+     - A linearised cell (Integrated Analog Filters, slides Source-degenerated
+       transconductor and Transconductance linearization techniques) with the
+       current budget redone against the supply_current row, and a project
+       check of the gain at f0 and of HD3 at 200 mVpp at every corner.
+     - Second review studies, section 1 (behavioural). Large-signal gain and
+       HD3 of the sized biquad with the hd3 bench, not built yet, step 5.
+   * - 2
+     - A spec with gain_db = 6 is accepted, the four identical cells give
+       H(0) = Gm1a/Gm1b = 1, and the prediction check passes because it
+       compares the 0 dB prediction with a 0 dB simulation, not with the
+       request.
+     - medium
+     - Size Gm1a = 10^(gain_db/20) Gm1b, which leaves the loop, f0 and Q
+       unchanged, and compare every simulated figure with the requested value
+       as well as with the prediction.
+     - Test with a spec of gain_db = 6 in tests/cases, not built yet, steps 2
+       and 4.
+   * - 3
+     - No output load is stated, yet after the trim 3 pF from each output to
+       ground raises Q to 0.806 and 100 kohm across the outputs lowers it to
+       0.619, both outside the q row of 0.6363 to 0.7777.
+     - high
+     - State the nominal load and its range in the port table and the
+       datasheet, include the nominal load in C2 with the parasitics, and
+       carry the load in every bench.
+     - Second review studies, section 2. Tune bench at both ends of the load
+       range, not built yet, step 5. Port table and datasheet, not built yet,
+       step 8.
+   * - 4
+     - The prediction check runs at tt only and covers neither the trimmed
+       tail current, the tuning margins nor the headroom, and the NMOS tables
+       have no VSB axis, although a pair device at 9 uA with its source 0.4 V
+       above vss needs 42.7 mV more VGS than at VSB = 0.
+     - medium
+     - Extend the prediction check to the trimmed current, the tuning floor
+       and ceiling margins, tail VDS and load VSD at every corner and
+       crossing, and add VSB to the NMOS tables so that the pair is looked up
+       at its source voltage.
+     - Second review studies, section 3. tests/gm_cell.test (b) measures the
+       headroom of gm_cell itself at ss_hot. Table point at VSB = 0.4 V
+       against a direct operating point, not built yet, step 3. Prediction
+       check at every corner, not built yet, step 4, and at the crossings,
+       step 5.
+   * - 5
+     - The spec file example of the plan sets vcm to 0.6 V, while the port
+       table and the headroom design use 0.7 V.
+     - low
+     - vcm = 0.7 V in the spec file, and the sizer, the benches and the
+       datasheet take vcm from there.
+     - Test that the sized netlist and the benches carry the spec file's
+       vcm, not built yet, steps 2 and 5.
+
+Two figures quoted in the cases are not borne out by the studies, although
+both cases hold:
+
+* Case 1 quotes HD3 of about -26 dBc for one cell. A tanh cell alone at
+  100 mV peak gives -21.8 dBc, and the biquad gives -19.4 dBc at f0/5, so the
+  loop does not cancel the distortion there. The quoted Gm loss of about 23 %
+  holds (22.7 %).
+* Case 3 quotes a Q drop of about 11 % for 100 kohm. The drop is 12.4 %,
+  because the trimmed Gm is 70.6 uS rather than 80 uS.
+
+Case 4 holds for the headroom. The missing VSB axis moves gm/ID by only
++0.8 % (18.02 to 18.17), so the tail current taken from the tables is hardly
+affected.

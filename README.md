@@ -65,6 +65,7 @@ The folders are listed below.
 | templates/ | hand-written netlists of the cells |
 | layout/ | Magic Tcl drawing procedures and cell scripts |
 | benches/ | ngspice decks |
+| study/ | studies outside CI, each a deck and a Tcl driver |
 | lib/orpine/ | Tcl packages |
 | signoff/ | signoff configurations, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
