@@ -12,13 +12,13 @@ cap_cmim arrays with C1 = 2 C2 (orpine-sizer architecture, section 1). Its
 figures are held against the rows of the specification.
 
 The project is at step 1 of the release plan (orpine-sizer architecture,
-section 8). The first cut of gm_cell is being built with its ngspice test
-tests/gm_cell.test, which checks Gm at tt within 10 % of 80 uS and against half
-the device gm, and the headroom VDS >= VDSsat + 50 mV at ss_hot with the tail
-current raised until Gm is back at its tt value. Both checks cover gm_cell
-only. The other tests and runs named below are not built yet, apart from the
-studies of the second review, and each row names the release step that builds
-them.
+section 8). The first cut of gm_cell is built, with ngspice tests that check
+Gm at tt within 10 % of 80 uS and against half the device gm, and the headroom
+VDS >= VDSsat + 50 mV at tt and at the four other corners, with the tail
+current set at each until Gm is back at its tt value. These checks cover
+gm_cell only. The other tests and runs named below are not built yet, apart
+from the studies of the second review, and each row names the release step
+that builds them.
 
 2 First review
 ==============
@@ -41,7 +41,7 @@ orpine-sizer plan, section 2), each with the test or run that covers it.
      - high
      - I_tail = 4 Gm/(gm/ID), pairs near gm/ID = 18, C2 of 5 pF to 6.6 pF and
        the current budget redone.
-     - tests/gm_cell.test (a), gm_cell only. Unit test of the tail relation
+     - Tests gm_cell-tt-gm and gm_cell-tt-gm-half-device, gm_cell only. Unit test of the tail relation
        against a one-cell AC run and prediction check of f0 at nominal vtune,
        not built yet, step 4.
    * - 2
@@ -100,7 +100,8 @@ orpine-sizer plan, section 2), each with the test or run that covers it.
      - high
      - vcm = 0.7 V, and the sizer checks tail VDS and load VSD against
        VDSsat + 50 mV at the trimmed current at every corner and crossing.
-     - tests/gm_cell.test (b), gm_cell only. Sizer check with a case just past
+     - Tests gm_cell-tt-headroom and gm_cell-ss_hot-headroom (and the other
+       three corners), gm_cell only. Sizer check with a case just past
        the margin, not built yet, step 4. Crossing run at slow and cold, not
        built yet, step 5.
    * - 8
@@ -145,8 +146,11 @@ five cases hold, and the table below lists them in the form of section 2.
        transconductor and Transconductance linearization techniques) with the
        current budget redone against the supply_current row, and a project
        check of the gain at f0 and of HD3 at 200 mVpp at every corner.
-     - Second review studies, section 1 (behavioural). Large-signal gain and
-       HD3 of the sized biquad with the hd3 bench, not built yet, step 5.
+     - Second review studies, section 1 (behavioural). The gm_cell study
+       (gm_cell note, section 5) gives a secant Gm at +-100 mV of 0.847 of
+       small-signal at tt and 0.724 at ff_cold. Listed as
+       orpine:cell:gm_cell:linear_range. Large-signal gain and HD3 of the
+       sized biquad with the hd3 bench, not built yet, step 5.
    * - 2
      - A spec with gain_db = 6 is accepted, the four identical cells give
        H(0) = Gm1a/Gm1b = 1, and the prediction check passes because it
@@ -179,8 +183,8 @@ five cases hold, and the table below lists them in the form of section 2.
        and ceiling margins, tail VDS and load VSD at every corner and
        crossing, and add VSB to the NMOS tables so that the pair is looked up
        at its source voltage.
-     - Second review studies, section 3. tests/gm_cell.test (b) measures the
-       headroom of gm_cell itself at ss_hot. Table point at VSB = 0.4 V
+     - Second review studies, section 3. Test gm_cell-ss_hot-headroom
+       measures the headroom of gm_cell itself at ss_hot. Table point at VSB = 0.4 V
        against a direct operating point, not built yet, step 3. Prediction
        check at every corner, not built yet, step 4, and at the crossings,
        step 5.

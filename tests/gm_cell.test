@@ -18,8 +18,11 @@ set runs  [file join $root build tests gm_cell]
 # ------------------------------------------------------------------------------
 
 set corners {
-    tt     {process tt temp 27  vdd 1.2}
-    ss_hot {process ss temp 125 vdd 1.08}
+    tt      {process tt temp 27  vdd 1.2}
+    ss_hot  {process ss temp 125 vdd 1.08}
+    ff_cold {process ff temp -40 vdd 1.32}
+    sf_hot  {process sf temp 125 vdd 1.08}
+    fs_cold {process fs temp -40 vdd 1.32}
 }
 set load          {cload 10e-12 fmeas 1e6}
 set nominal_tail  17e-6
@@ -60,7 +63,7 @@ proc headroom_verdict {results} {
 # Shared runs
 # ------------------------------------------------------------------------------
 
-# The nominal tt run and the ss_hot trim are made once and shared by the
+# The nominal tt run and each corner trim are made once and shared by the
 # tests below, so a failed run fails every test that needs it.
 proc tt_nominal {} {
     global runs nominal_tail
@@ -70,24 +73,30 @@ proc tt_nominal {} {
     return $::tt_results
 }
 
-proc ss_hot_gm {folder tail} {
+proc corner_gm {corner folder tail} {
     set name [format itail_%.4fu [expr {$tail * 1e6}]]
-    set results [simulate ss_hot $tail $folder $name]
-    dict set ::ss_hot_runs $tail $results
+    set results [simulate $corner $tail $folder $name]
+    dict set ::trim_runs $corner $tail $results
     return [orpine::ngspice::figure $results gm_us]
 }
 
-proc ss_hot_trim {} {
+# Bisects the tail reference at a corner until Gm equals its tt value within
+# 1 %, once per corner, and records the trim in the run folder.
+proc corner_trim {corner} {
     global runs nominal_tail
-    if {![info exists ::ss_hot_trim]} {
-        set folder [file join $runs ss_hot_trim]
+    if {![info exists ::trims]} {
+        set ::trims [dict create]
+    }
+    if {![dict exists $::trims $corner]} {
+        set folder [file join $runs ${corner}_trim]
         file delete -force $folder
-        set ::ss_hot_runs [dict create]
+        dict set ::trim_runs $corner [dict create]
         set target [orpine::ngspice::figure [tt_nominal] gm_us]
-        set found [orpine::cellcheck::bisect [list ss_hot_gm $folder] \
-            $nominal_tail [expr {4 * $nominal_tail}] $target -tolerance 0.01 -steps 16]
+        set found [orpine::cellcheck::bisect [list corner_gm $corner $folder] \
+            [expr {$nominal_tail / 4}] [expr {4 * $nominal_tail}] $target \
+            -tolerance 0.01 -steps 16]
         set tail [dict get $found value]
-        set results [dict get $::ss_hot_runs $tail]
+        set results [dict get $::trim_runs $corner $tail]
         lassign [orpine::cellcheck::least_margin [margins $results]] device margin
 
         # record of the trim
@@ -99,18 +108,21 @@ proc ss_hot_trim {} {
             "tail_factor_measured = [format %.4f $measured]" \
             "gm_us                = [dict get $results gm_us]" \
             "gm_tt_us             = $target" \
+            "gain_db              = [dict get $results gain_db]" \
             "least_margin_mv      = [format %.1f $margin]" \
             "least_margin_device  = $device" \
             "steps                = [dict get $found steps]"] \n]
         set channel [open [file join $folder trim.txt] w]
         puts $channel $record
         close $channel
-        puts [format "gm_cell ss_hot trim: tail %.2f uA, %.3f times tt, Gm %.2f uS, least margin %.1f mV at %s" \
-            [expr {$tail * 1e6}] $factor [dict get $results gm_us] $margin $device]
+        puts [format "gm_cell %s trim: tail %.2f uA, %.3f times tt, Gm %.2f uS, gain %.2f dB, least margin %.1f mV at %s" \
+            $corner [expr {$tail * 1e6}] $factor [dict get $results gm_us] \
+            [dict get $results gain_db] $margin $device]
 
-        set ::ss_hot_trim [dict create tail $tail factor $factor target $target results $results]
+        dict set ::trims $corner [dict create tail $tail factor $factor \
+            target $target results $results]
     }
-    return $::ss_hot_trim
+    return [dict get $::trims $corner]
 }
 
 # ------------------------------------------------------------------------------
@@ -160,20 +172,22 @@ test gm_cell-tt-gain {the cell gain at tt holds the biquad passband gain within 
 } -result ok
 
 # ------------------------------------------------------------------------------
-# Slow hot corner
+# Extreme corners, tail trimmed to the tt Gm
 # ------------------------------------------------------------------------------
 
-test gm_cell-ss_hot-trim {the ss_hot tail current brings Gm to the tt value within 1 %} -body {
-    set trim [ss_hot_trim]
-    orpine::cellcheck::within [dict get $trim results gm_us] [dict get $trim target] 0.01
-} -result 1
+foreach corner {ss_hot ff_cold sf_hot fs_cold} {
+    test gm_cell-$corner-trim "the $corner tail current brings Gm to the tt value within 1 %" -body {
+        set trim [corner_trim $corner]
+        orpine::cellcheck::within [dict get $trim results gm_us] [dict get $trim target] 0.01
+    } -result 1
 
-test gm_cell-ss_hot-headroom {every device at the ss_hot trim has VDS at least VDSsat + 50 mV} -body {
-    headroom_verdict [dict get [ss_hot_trim] results]
-} -result ok
+    test gm_cell-$corner-headroom "every device at the $corner trim has VDS at least VDSsat + 50 mV" -body {
+        headroom_verdict [dict get [corner_trim $corner] results]
+    } -result ok
 
-test gm_cell-ss_hot-gain {the cell gain at the ss_hot trim holds the biquad passband gain within 0.5 dB} -body {
-    gain_verdict [dict get [ss_hot_trim] results]
-} -result ok
+    test gm_cell-$corner-gain "the cell gain at the $corner trim holds the biquad passband gain within 0.5 dB" -body {
+        gain_verdict [dict get [corner_trim $corner] results]
+    } -result ok
+}
 
 cleanupTests

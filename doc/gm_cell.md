@@ -61,26 +61,27 @@ The device sizes are listed below. Every device is a single finger.
 The figures below come from `tclsh tests/all.tcl` (tests/gm_cell.test) on the
 schematic, with benches/gm_cell_gm.sp. The bench holds the output common mode at
 0.7 V with an ideal loop, loads the outputs with 10 pF floating and measures Gm
-from the capacitor voltage at 1 MHz. The ss_hot tail reference is found by
-bisection until Gm equals its tt value within 1 %.
+from the capacitor voltage at 1 MHz. At tt the tail reference is 17 uA. At
+every other corner it is found by bisection until Gm equals its tt value within
+1 %. Every device is judged, and the table gives the least margin of each group.
 
-| Figure | tt, 17 uA reference | ss_hot, trimmed |
-|---|---|---|
-| Gm | 81.04 uS | 81.11 uS |
-| half the gm of one pair side | 81.29 uS | |
-| pair gm/ID | 18.03 | |
-| tail reference current | 17.00 uA | 27.36 uA (1.609 times tt) |
-| least VDS - VDSsat, pair | 163 mV | 123.3 mV |
-| least VDS - VDSsat, loads | 324 mV | 133.0 mV |
-| least VDS - VDSsat, tail | 264 mV | 182.6 mV |
-| open-circuit differential gain | 28.92 dB | 27.12 dB |
+| Figure | tt | ss_hot | ff_cold | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| tail reference (uA) | 17.00 | 27.16 | 11.72 | 26.66 | 12.22 |
+| reference over tt | 1 | 1.598 | 0.689 | 1.568 | 0.719 |
+| Gm (uS) | 81.04 | 80.74 | 81.09 | 81.01 | 81.70 |
+| VDS - VDSsat, pair (mV) | 162.7 | 123.1 | 178.9 | 106.3 | 195.1 |
+| VDS - VDSsat, loads (mV) | 323.7 | 133.6 | 485.7 | 138.0 | 484.5 |
+| VDS - VDSsat, tail (mV) | 263.8 | 183.5 | 315.1 | 202.0 | 297.5 |
+| open-circuit differential gain (dB) | 28.92 | 27.12 | 30.24 | 27.03 | 30.32 |
 
-Gm lies 1.3 % above the 80 uS target, and every device keeps at least
-VDSsat + 50 mV at both points. Note that the 17 uA reference gives 18.04 uA in
-the tail at tt, because the tail runs at a higher VDS than the reference diode.
-The test also compares the AC Gm with a hand calculation from the operating
-point (half the side gm, with the output conductance and node capacitance),
-which agrees within 0.01 %.
+At tt, Gm lies 1.3 % above the 80 uS target, half the gm of one pair side is
+81.29 uS and the pair runs at gm/ID = 18.03. Every device keeps at least
+VDSsat + 50 mV at every corner, with the least margin at the pair at sf_hot.
+Note that the 17 uA reference gives 18.04 uA in the tail at tt, because the
+tail runs at a higher VDS than the reference diode. The test also compares the
+AC Gm with a hand calculation from the operating point (half the side gm, with
+the output conductance and node capacitance), which agrees within 0.01 %.
 
 ## 4 Layout
 
@@ -102,10 +103,10 @@ The two points below keep the cell open in signoff/pending.
 The open-circuit gain is too low for the passband gain row. Each integrating
 node carries the outputs of two cells, so the biquad's DC gain is
 1/(1 + x + x^2) with x = 2/A, and the -0.5 dB end of the row needs
-A = 31.04 dB. The cell gives 28.92 dB at tt and 27.12 dB at ss_hot, which
-would put the passband at -0.64 dB and -0.80 dB. The pair sets the output
+A = 31.04 dB. The cell gives 27.03 dB to 30.32 dB over the corners, which
+would put the passband at -0.53 dB to -0.81 dB. The pair sets the output
 conductance, because with equal input and output common mode its VDS equals
-its VGS of about 0.29 V. Both cases stay in tests/known_misses.
+its VGS of about 0.29 V. The five cases stay in tests/known_misses.
 
 The linear range is too small for the 200 mVpp swing that the dynamic range
 row assumes. `tclsh study/gm_cell_large_signal.tcl` gives the results below,
