@@ -12,47 +12,25 @@ proc fail {message} {
     exit 1
 }
 
-if {![info exists ::env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
-}
-set ::env(PDK) ihp-sg13g2
-set ::env(OMP_NUM_THREADS) 1
+lappend auto_path [file join $root lib]
+package require orpine::ngspice
 
 # ------------------------------------------------------------------------------
 # ngspice runs
 # ------------------------------------------------------------------------------
 
-# An error inside .control leaves the exit code of ngspice at 0, so the log is
-# scanned for error lines as well.
+# The runs go through orpine::ngspice, which voids a run on any error line and
+# keeps ngspice to one thread. The figures of these decks are read from the log.
 proc run_deck {name} {
     global study build
     set folder [file join $build $name]
-    file mkdir $folder
-    set deck $name.sp
-    file copy -force [file join $study $deck] [file join $folder $deck]
-    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file exists $init]} {
-        fail "no .spiceinit in the kit"
+    set text [orpine::ngspice::prepare [file join $study $name.sp] {}]
+    if {[catch {orpine::ngspice::run $text $folder -name $name} message]} {
+        fail "$name.sp: $message"
     }
-    file copy -force $init [file join $folder .spiceinit]
-
-    set log [file join $folder $name.log]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    cd $here
-    if {$status} {
-        fail "$deck: ngspice failed ($message), see $log"
-    }
-
-    set handle [open $log]
+    set handle [open [file join $folder $name.log]]
     set text [read $handle]
     close $handle
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error} $line]} {
-            fail "$deck: $line"
-        }
-    }
     return $text
 }
 

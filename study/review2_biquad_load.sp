@@ -64,21 +64,21 @@ reset
 
 * trimmed
 ac dec 2000 1e3 10e6
-meas ac f_open when vp(vopen)=-1.5707963
-meas ac f_cap  when vp(vcap)=-1.5707963
-meas ac f_res  when vp(vres)=-1.5707963
+meas ac f_open_trimmed when vp(vopen)=-1.5707963
+meas ac f_cap_trimmed  when vp(vcap)=-1.5707963
+meas ac f_res_trimmed  when vp(vres)=-1.5707963
 meas ac h1k_open find vm(vopen) at=1e3
 meas ac h1k_cap  find vm(vcap)  at=1e3
 meas ac h1k_res  find vm(vres)  at=1e3
-meas ac h0_open  find vm(vopen) at=$&f_open
-meas ac h0_cap   find vm(vcap)  at=$&f_cap
-meas ac h0_res   find vm(vres)  at=$&f_res
+meas ac h0_open  find vm(vopen) at=$&f_open_trimmed
+meas ac h0_cap   find vm(vcap)  at=$&f_cap_trimmed
+meas ac h0_res   find vm(vres)  at=$&f_res_trimmed
 echo review2 trimmed scale_open $trim_open
 echo review2 trimmed scale_cap  $trim_cap
 echo review2 trimmed scale_res  $trim_res
-echo review2 trimmed f_open   $&f_open
-echo review2 trimmed f_cap    $&f_cap
-echo review2 trimmed f_res    $&f_res
+echo review2 trimmed f_open   $&f_open_trimmed
+echo review2 trimmed f_cap    $&f_cap_trimmed
+echo review2 trimmed f_res    $&f_res_trimmed
 echo review2 trimmed h1k_open $&h1k_open
 echo review2 trimmed h1k_cap  $&h1k_cap
 echo review2 trimmed h1k_res  $&h1k_res

@@ -75,13 +75,13 @@ set scale_value = $&scale_trim
 alterparam scale = $scale_value
 reset
 ac dec 1000 1e3 10e6
-meas ac f90     when vp(vod)=-1.5707963
-meas ac h_fifth find vm(vod) at=318e3
-meas ac h_f0    find vm(vod) at=1.59e6
+meas ac f90_trimmed     when vp(vod)=-1.5707963
+meas ac h_fifth_trimmed find vm(vod) at=318e3
+meas ac h_f0_trimmed    find vm(vod) at=1.59e6
 echo review2 trimmed scale   $scale_value
-echo review2 trimmed f90     $&f90
-echo review2 trimmed h_fifth $&h_fifth
-echo review2 trimmed h_f0    $&h_f0
+echo review2 trimmed f90     $&f90_trimmed
+echo review2 trimmed h_fifth $&h_fifth_trimmed
+echo review2 trimmed h_f0    $&h_f0_trimmed
 
 alterparam ftone = 318e3
 reset
