@@ -11,7 +11,7 @@ package require orpine::cellcheck
 package require orpine::ngspice
 
 set gm_bench    [file join $root benches gm_cell_gm.sp]
-set study_bench [file join $root benches study_gm_cell_large_signal.sp]
+set study_bench [file join $root study gm_cell_large_signal.sp]
 set runs        [file join $root build study gm_cell_large_signal]
 
 set corners {

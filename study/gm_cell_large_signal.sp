@@ -1,6 +1,6 @@
 gm_cell large-signal transfer into outputs held at vcm
 * ------------------------------------------------------------------------------
-* study_gm_cell_large_signal.sp: gm_cell Gm compression and HD3
+* gm_cell_large_signal.sp: gm_cell Gm compression and HD3
 * ------------------------------------------------------------------------------
 
 .param vdd   = 1.2
