@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 LAYOUT_SOURCES := layout/lib.tcl
-CELLS          := gm_cell
+CELLS          := gm_cell tune_gen
 CONFIGS        := gmc_biquad pierce_xo
 
 .PHONY: all layout test unit signoff pending clean

@@ -4,39 +4,49 @@ gm_cell transconductance into a floating 10 pF load
 * ------------------------------------------------------------------------------
 
 .param vdd   = 1.2
-.param itail = 17u
+.param vtune = 0.35
+.param ibias = 5u
 .param vcm   = 0.7
 .param cload = 10p
 .param fmeas = 1meg
 
 .csparam cload = {cload}
 .csparam fmeas = {fmeas}
+.csparam vcm   = {vcm}
 
 .lib cornerMOSlv.lib mos_tt
-.include ../templates/gm_cell.spice
+.lib cornerRES.lib res_typ
 .temp 27
 
 * ------------------------------------------------------------------------------
-* Supplies and bias
+* Supplies and input
 * ------------------------------------------------------------------------------
 
 vdd    vdd   0     {vdd}
 vss    vss   0     0
-
-* tail reference, 1:1 with the two tail units of the cell
-iref   vdd   nbias {itail}
-xr1    nbias nbias vss vss sg13_lv_nmos w=10u l=2u ng=1
-xr2    nbias nbias vss vss sg13_lv_nmos w=10u l=2u ng=1
 
 * unit differential input
 vinp   inp   0     dc {vcm} ac 0.5
 vinn   inn   0     dc {vcm} ac 0.5 180
 
 * ------------------------------------------------------------------------------
-* Cell, load and common-mode loop
+* Cell and its tuning generator
 * ------------------------------------------------------------------------------
 
+* cell begin
+.include ../templates/gm_cell.spice
+.include ../templates/tune_gen.spice
+
+ibias  vdd   ibias {ibias}
+vtune  vtune 0     {vtune}
+xgen   vtune ibias nbias vdd vss tune_gen
 xdut   inp inn outp outn cmfb nbias vdd vss gm_cell
+* cell end
+
+* ------------------------------------------------------------------------------
+* Load and common-mode loop
+* ------------------------------------------------------------------------------
+
 cload  outp  outn  {cload}
 
 * The loop output is clamped to the rails and the outputs are preset near vcm,
@@ -47,21 +57,35 @@ rcm    cmdrive cmfb 10k
 ccm    cmfb  0     10p
 .nodeset v(outp)={vcm} v(outn)={vcm} v(cmfb)={vdd/2}
 
+* DC servo of the differential output. With the floating load alone the
+* operating point is set only by the output conductance, and ngspice can settle
+* on a latched point with one side in triode. The servo holds vod at zero at
+* the operating point and is open above 1 Hz.
+esrv   srvin 0     outp outn 1
+rsrv   srvin srv   1meg
+csrv   srv   0     1u
+gsrvp  outp  0     srv 0  1m
+gsrvn  outn  0     srv 0 -1m
+
 * ------------------------------------------------------------------------------
 * Analyses
 * ------------------------------------------------------------------------------
 
 .control
 op
+let vod_op_mv  = 1e3*(v(outp) - v(outn))
+let vcm_out    = (v(outp) + v(outn))/2
+print vod_op_mv vcm_out
 
+* probes begin
 * pair side A (xa1 xa2, drains on outn)
 let gm_a       = @n.xdut.xa1.nsg13_lv_nmos[gm] + @n.xdut.xa2.nsg13_lv_nmos[gm]
 let id_a       = @n.xdut.xa1.nsg13_lv_nmos[ids] + @n.xdut.xa2.nsg13_lv_nmos[ids]
 let gm_device_us = 1e6*gm_a
 let gmid_pair  = gm_a/id_a
 let itail_ua   = 1e6*(@n.xdut.xt1.nsg13_lv_nmos[ids] + @n.xdut.xt2.nsg13_lv_nmos[ids])
-let vcm_out    = (v(outp) + v(outn))/2
-print gm_device_us gmid_pair itail_ua vcm_out
+let igen_ua    = 1e6*(@n.xgen.xp1.nsg13_lv_pmos[ids] + @n.xgen.xp2.nsg13_lv_pmos[ids])
+print gm_device_us gmid_pair itail_ua igen_ua
 
 * node outn, for the hand calculation
 let gds_pair_us = 1e6*(@n.xdut.xa1.nsg13_lv_nmos[gds] + @n.xdut.xa2.nsg13_lv_nmos[gds])
@@ -73,7 +97,8 @@ let cnode_load = @n.xdut.xc1.nsg13_lv_pmos[cdd] + @n.xdut.xc1.nsg13_lv_pmos[cjd]
 let cnode_ff   = 1e15*(cnode_pair + cnode_load)
 print gds_pair_us gds_load_us cnode_ff
 
-* headroom, VDS - VDSsat (the PMOS values print positive)
+* headroom, VDS - VDSsat (the PMOS values print positive); xmr is the
+* triode degeneration of the V-to-I stage and is left out
 let margin_xa1_mv = 1e3*(@n.xdut.xa1.nsg13_lv_nmos[vds] - @n.xdut.xa1.nsg13_lv_nmos[vdss])
 let margin_xa2_mv = 1e3*(@n.xdut.xa2.nsg13_lv_nmos[vds] - @n.xdut.xa2.nsg13_lv_nmos[vdss])
 let margin_xb1_mv = 1e3*(@n.xdut.xb1.nsg13_lv_nmos[vds] - @n.xdut.xb1.nsg13_lv_nmos[vdss])
@@ -84,12 +109,19 @@ let margin_xd1_mv = 1e3*(@n.xdut.xd1.nsg13_lv_pmos[vds] - @n.xdut.xd1.nsg13_lv_p
 let margin_xd2_mv = 1e3*(@n.xdut.xd2.nsg13_lv_pmos[vds] - @n.xdut.xd2.nsg13_lv_pmos[vdss])
 let margin_xt1_mv = 1e3*(@n.xdut.xt1.nsg13_lv_nmos[vds] - @n.xdut.xt1.nsg13_lv_nmos[vdss])
 let margin_xt2_mv = 1e3*(@n.xdut.xt2.nsg13_lv_nmos[vds] - @n.xdut.xt2.nsg13_lv_nmos[vdss])
-print margin_xa1_mv margin_xa2_mv margin_xb1_mv margin_xb2_mv
-print margin_xc1_mv margin_xc2_mv margin_xd1_mv margin_xd2_mv
-print margin_xt1_mv margin_xt2_mv
+let margin_xn0a_mv = 1e3*(@n.xgen.xn0a.nsg13_lv_nmos[vds] - @n.xgen.xn0a.nsg13_lv_nmos[vdss])
+let margin_xn1_mv = 1e3*(@n.xgen.xn1.nsg13_lv_nmos[vds] - @n.xgen.xn1.nsg13_lv_nmos[vdss])
+let margin_xmv_mv = 1e3*(@n.xgen.xmv.nsg13_lv_nmos[vds] - @n.xgen.xmv.nsg13_lv_nmos[vdss])
+let margin_xp1_mv = 1e3*(@n.xgen.xp1.nsg13_lv_pmos[vds] - @n.xgen.xp1.nsg13_lv_pmos[vdss])
+let margin_xp2_mv = 1e3*(@n.xgen.xp2.nsg13_lv_pmos[vds] - @n.xgen.xp2.nsg13_lv_pmos[vdss])
+let margin_xnb_mv = 1e3*(@n.xgen.xnb.nsg13_lv_nmos[vds] - @n.xgen.xnb.nsg13_lv_nmos[vdss])
+print margin_xa1_mv margin_xa2_mv margin_xb1_mv margin_xb2_mv margin_xc1_mv
+print margin_xc2_mv margin_xd1_mv margin_xd2_mv margin_xt1_mv margin_xt2_mv
+print margin_xn0a_mv margin_xn1_mv margin_xmv_mv margin_xp1_mv margin_xp2_mv margin_xnb_mv
+* probes end
 
 * open-circuit differential gain, far below the pole of the floating load
-ac lin 1 1 1
+ac lin 1 100 100
 let gain_db = db(mag(v(outp) - v(outn)))
 print gain_db
 

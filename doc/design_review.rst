@@ -12,13 +12,15 @@ cap_cmim arrays with C1 = 2 C2 (orpine-sizer architecture, section 1). Its
 figures are held against the rows of the specification.
 
 The project is at step 1 of the release plan (orpine-sizer architecture,
-section 8). The first cut of gm_cell is built, with ngspice tests that check
-Gm at tt within 10 % of 80 uS and against half the device gm, and the headroom
-VDS >= VDSsat + 50 mV at tt and at the four other corners, with the tail
-current set at each until Gm is back at its tt value. These checks cover
-gm_cell only. The other tests and runs named below are not built yet, apart
-from the studies of the second review, and each row names the release step
-that builds them.
+section 8), with the gm_cell repair. gm_cell is the plain pair of the first
+cut, chosen by the cell study (gm_cell note, sections 2 and 3), and its tail
+is tuned by the new cell tune_gen. The ngspice tests of tests/gm_cell.test
+trim vtune at every locked corner until Gm equals 80 uS times the cap_cmim
+corner, and check Gm against half the device gm and a hand calculation, the
+headroom VDS >= VDSsat + 50 mV, the vtune range and the block estimate. These
+checks cover gm_cell and tune_gen only. The other tests and runs named below
+are not built yet, apart from the studies of the second review, and each row
+names the release step that builds them.
 
 2 First review
 ==============
@@ -41,7 +43,7 @@ orpine-sizer plan, section 2), each with the test or run that covers it.
      - high
      - I_tail = 4 Gm/(gm/ID), pairs near gm/ID = 18, C2 of 5 pF to 6.6 pF and
        the current budget redone.
-     - Tests gm_cell-tt-gm and gm_cell-tt-gm-half-device, gm_cell only. Unit test of the tail relation
+     - Tests gm_cell-tt-trim, gm_cell-tt-gm-half-device and gm_cell-tt-gm-hand, gm_cell only. Unit test of the tail relation
        against a one-cell AC run and prediction check of f0 at nominal vtune,
        not built yet, step 4.
    * - 2
@@ -63,7 +65,10 @@ orpine-sizer plan, section 2), each with the test or run that covers it.
        between the ff_cold need (0.66 of the tt current scale) and the
        halved-capacitor need at ff_cold (0.48) lets f0_tuned catch
        cap_halved_f0, or it stays listed as a miss.
-     - Faults check of cap_halved_q and cap_halved_f0, not built yet, step 6.
+     - The floor of tune_gen gives 0.838 of the ff_cold target at
+       vtune = 0.2 V, above the 0.707 of a halved C2 (test
+       gm_cell-ff_cold-tune-span prints it). Faults check of cap_halved_q
+       and cap_halved_f0, not built yet, step 6.
    * - 4
      - At ss_hot cap_cmim is 10 % high, rppd 10 % and rhigh 25 %, which moves
        the V-to-I current by 9 % to 20 % and the needed span by 14 %, while

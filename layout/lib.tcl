@@ -209,3 +209,23 @@ proc orpine::layout::finish {cell} {
     writeall force
     gds write $cell.gds
 }
+
+# ------------------------------------------------------------------------------
+# Diodes
+# ------------------------------------------------------------------------------
+# gate tied to its own drain, the mirror image of gate_to_source
+proc orpine::layout::gate_to_drain {device} {
+    lassign [dict get $device drain] dx0 dy0 dx1 dy1
+    lassign [dict get $device gate] gx0 gy0 gx1 gy1
+    paint_box metal1 $dx0 [expr {$dy1 - 0.5}] [dict get $device x] $gy1
+}
+
+# x of the centre of a drain or source column
+proc orpine::layout::column_x {device terminal} {
+    lassign [dict get $device $terminal] x0 y0 x1 y1
+    return [expr {($x0 + $x1) / 2.0}]
+}
+
+namespace eval orpine::layout {
+    namespace export gate_to_drain gate_to_track column_to_track column_x
+}

@@ -125,6 +125,32 @@ test passband-gain-negative {a cell gain below 0 dB is an error} -body {
     orpine::cellcheck::passband_gain_db -3
 } -returnCodes error -match glob -result {*gives no integrator}
 
+# 27.8 dB is A = 24.55, so 1 + 2/A + 4/A^2 = 1 + 0.08147 + 0.00664 = 1.0881.
+test gain-correction-hand {the correction for 27.8 dB cells is 1.0881 by hand} -body {
+    format %.4f [orpine::cellcheck::gain_correction 27.8]
+} -result 1.0881
+
+test gain-correction-sized {cells of the sized gain leave no error} -body {
+    expr {abs([orpine::cellcheck::corrected_gain_error_db 27.8 27.8]) < 1e-12}
+} -result 1
+
+# Sized at 27.8 dB, 24.53 dB cells give -0.3497 dB and 24.51 dB cells -0.3523 dB.
+test gain-corrected-just-inside {24.53 dB cells stay within 0.35 dB of the sized gain} -body {
+    expr {abs([orpine::cellcheck::corrected_gain_error_db 24.53 27.8]) <= 0.35}
+} -result 1
+
+test gain-corrected-just-past {24.51 dB cells fall outside 0.35 dB of the sized gain} -body {
+    expr {abs([orpine::cellcheck::corrected_gain_error_db 24.51 27.8]) <= 0.35}
+} -result 0
+
+test gain-corrected-higher {cells above the sized gain give a positive error} -body {
+    expr {[orpine::cellcheck::corrected_gain_error_db 30.0 27.8] > 0}
+} -result 1
+
+test gain-correction-garbled {a cell gain that is not a number is an error} -body {
+    orpine::cellcheck::gain_correction 27.8dB
+} -returnCodes error -match glob -result {*not a number}
+
 # ------------------------------------------------------------------------------
 # Bisection
 # ------------------------------------------------------------------------------
@@ -211,17 +237,31 @@ test parse-twice {a figure printed twice is an error} -body {
 
 test prepare-settings {corner, temperature and parameters are rewritten} -body {
     set text [orpine::ngspice::prepare [file join $root benches gm_cell_gm.sp] \
-        {process ss temp 125 vdd 1.08 itail 27e-6}]
+        {process ss temp 125 vdd 1.08 vtune 0.69 res wcs}]
     list [regexp -line {^\.lib cornerMOSlv\.lib mos_ss$} $text] \
+        [regexp -line {^\.lib cornerRES\.lib res_wcs$} $text] \
         [regexp -line {^\.temp 125$} $text] \
         [regexp -line {^\.param vdd   = 1\.08$} $text] \
-        [regexp -line {^\.param itail = 27e-6$} $text] \
+        [regexp -line {^\.param vtune = 0\.69$} $text] \
         [regexp -line "^\\.include [file join $root templates gm_cell.spice]\$" $text]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
+
+test prepare-capacitor-corner {the cap corner rewrites the cornerCAP section} -body {
+    set text [orpine::ngspice::prepare [file join $root benches cap_unit.sp] {cap bcs}]
+    regexp -line {^\.lib cornerCAP\.lib cap_bcs$} $text
+} -result 1
+
+test prepare-unknown-passive-corner {a passive corner other than typ, bcs or wcs is an error} -body {
+    orpine::ngspice::prepare [file join $root benches cap_unit.sp] {cap worst}
+} -returnCodes error -result {unknown cap corner "worst"}
+
+test prepare-missing-passive-section {a res setting on a deck without cornerRES is an error} -body {
+    orpine::ngspice::prepare [file join $root benches cap_unit.sp] {res wcs}
+} -returnCodes error -result {deck cap_unit.sp has 0 lines for setting res, needs exactly 1}
 
 test prepare-unknown-parameter {a setting that the deck lacks is an error} -body {
-    orpine::ngspice::prepare [file join $root benches gm_cell_gm.sp] {ibias 5e-6}
-} -returnCodes error -result {deck gm_cell_gm.sp has 0 lines for setting ibias, needs exactly 1}
+    orpine::ngspice::prepare [file join $root benches gm_cell_gm.sp] {itail 5e-6}
+} -returnCodes error -result {deck gm_cell_gm.sp has 0 lines for setting itail, needs exactly 1}
 
 test prepare-unknown-process {an unknown process corner is an error} -body {
     orpine::ngspice::prepare [file join $root benches gm_cell_gm.sp] {process nokit}
@@ -230,6 +270,22 @@ test prepare-unknown-process {an unknown process corner is an error} -body {
 test prepare-missing-deck {a missing deck is an error} -body {
     orpine::ngspice::prepare [file join $root benches no_such_bench.sp] {}
 } -returnCodes error -match glob -result {ngspice deck * not found}
+
+test section-replaced {the lines between the markers are replaced} -body {
+    orpine::ngspice::replace_section "a\n* cell begin\nold\n* cell end\nb" cell "new\nlines\n"
+} -result "a\n* cell begin\nnew\nlines\n* cell end\nb"
+
+test section-missing {a deck without the section is an error} -body {
+    orpine::ngspice::replace_section "a\nb" cell new
+} -returnCodes error -match glob -result {deck has 0 begin and 0 end lines of section cell*}
+
+test section-twice {a deck with the section twice is an error} -body {
+    orpine::ngspice::replace_section "* cell begin\n* cell end\n* cell begin\n* cell end" cell new
+} -returnCodes error -match glob -result {deck has 2 begin and 2 end lines of section cell*}
+
+test section-reversed {an end line before the begin line is an error} -body {
+    orpine::ngspice::replace_section "* cell end\nx\n* cell begin" cell new
+} -returnCodes error -match glob -result {deck has 1 begin and 1 end lines of section cell*}
 
 # ------------------------------------------------------------------------------
 # Run failures

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# gm_cell.test: gm_cell Gm and headroom in ngspice
+# gm_cell.test: gm_cell and tune_gen targets at the locked corners
 # ------------------------------------------------------------------------------
 
 package require tcltest
@@ -9,132 +9,164 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require orpine::cellcheck
 package require orpine::ngspice
+package require orpine::measure
+package require orpine::cellbench
 
-set bench [file join $root benches gm_cell_gm.sp]
-set runs  [file join $root build tests gm_cell]
+set benches [file join $root benches]
+set runs    [file join $root build tests gm_cell]
 
 # ------------------------------------------------------------------------------
-# Corners and figures
+# Corners and targets
 # ------------------------------------------------------------------------------
 
 set corners {
-    tt      {process tt temp 27  vdd 1.2}
-    ss_hot  {process ss temp 125 vdd 1.08}
-    ff_cold {process ff temp -40 vdd 1.32}
-    sf_hot  {process sf temp 125 vdd 1.08}
-    fs_cold {process fs temp -40 vdd 1.32}
-}
-set load          {cload 10e-12 fmeas 1e6}
-set nominal_tail  17e-6
-set gm_target_us  80.0
-set devices       {xa1 xa2 xb1 xb2 xc1 xc2 xd1 xd2 xt1 xt2}
-
-set figures {gm_us gain_db gm_device_us gmid_pair itail_ua gds_pair_us gds_load_us cnode_ff}
-foreach device $devices {
-    lappend figures margin_${device}_mv
+    tt      {process tt temp 27  vdd 1.2  res typ cap typ}
+    ss_hot  {process ss temp 125 vdd 1.08 res wcs cap wcs}
+    ff_cold {process ff temp -40 vdd 1.32 res bcs cap bcs}
+    sf_hot  {process sf temp 125 vdd 1.08 res typ cap typ}
+    fs_cold {process fs temp -40 vdd 1.32 res typ cap typ}
 }
 
-proc simulate {corner tail folder name} {
-    global bench corners load figures
-    set settings [concat [dict get $corners $corner] $load [list itail $tail]]
-    set text [orpine::ngspice::prepare $bench $settings]
-    return [orpine::ngspice::run $text $folder -name $name -expect $figures]
-}
+# Gm of the reference cell at tt; every corner is trimmed to it times the
+# cap_cmim corner, as the filter trims f0.
+set gm_target_us   80.0
+set vtune_range    {0.2 1.0}
+set tune_margin    0.10
+set secant_min     0.95
+set hd3_max_db     -40.0
+set gain_min_db    34.0
+set gain_error_db  0.35
+set tune_low_max   0.769
+set tune_high_min  1.429
 
-proc margins {results} {
-    global devices
-    set margins [dict create]
-    foreach device $devices {
-        dict set margins $device [orpine::ngspice::figure $results margin_${device}_mv]
-    }
-    return $margins
-}
+# block estimate: DR row with its margin, supply row, and the currents of the
+# parts that are not drawn yet (two common-mode loops of 6 uA and the 5 uA
+# bias input)
+set swing_rms      [expr {0.2 / (2 * sqrt(2))}]
+set dr_db          60.5
+set supply_max_ua  200.0
+set pending_ua     17.0
 
-proc headroom_verdict {results} {
-    set margins [margins $results]
-    lassign [orpine::cellcheck::least_margin $margins] device margin
-    if {[orpine::cellcheck::headroom_passes $margins]} {
-        return ok
-    }
-    return [format "least margin %.1f mV at %s" $margin $device]
+# Devices judged for headroom. xmr, the triode degeneration of the V-to-I
+# stage, works below VDSsat by design and is left out.
+set devices {
+    xa1 nmos xa2 nmos xb1 nmos xb2 nmos xc1 pmos xc2 pmos xd1 pmos xd2 pmos
+    xt1 nmos xt2 nmos xn0a nmos xn1 nmos xmv nmos xp1 pmos xp2 pmos xnb nmos
 }
 
 # ------------------------------------------------------------------------------
-# Shared runs
+# Runs
 # ------------------------------------------------------------------------------
 
-# The nominal tt run and each corner trim are made once and shared by the
-# tests below, so a failed run fails every test that needs it.
-proc tt_nominal {} {
-    global runs nominal_tail
-    if {![info exists ::tt_results]} {
-        set ::tt_results [simulate tt $nominal_tail [file join $runs tt_nominal] deck]
+proc simulate {corner vtune bench settings folder} {
+    global benches corners
+    set all [concat [dict remove [dict get $corners $corner] cap] [list vtune $vtune] $settings]
+    set text [orpine::ngspice::prepare [file join $benches $bench.sp] $all]
+    return [orpine::ngspice::run $text $folder -name $bench]
+}
+
+proc small_signal_gm {corner folder vtune} {
+    set results [simulate $corner $vtune gm_cell_transfer {} \
+        [file join $folder [format vtune_%.5f $vtune]]]
+    return [orpine::ngspice::figure $results gm_small_us]
+}
+
+proc capacitor_ratio {corner} {
+    global benches corners runs
+    foreach name [list tt $corner] {
+        set text [orpine::ngspice::prepare [file join $benches cap_unit.sp] \
+            [list cap [dict get $corners $name cap]]]
+        set results [orpine::ngspice::run $text [file join $runs cap $name] -name cap_unit \
+            -expect c_ff]
+        set capacitance($name) [dict get $results c_ff]
     }
-    return $::tt_results
+    return [expr {$capacitance($corner) / $capacitance(tt)}]
 }
 
-proc corner_gm {corner folder tail} {
-    set name [format itail_%.4fu [expr {$tail * 1e6}]]
-    set results [simulate $corner $tail $folder $name]
-    dict set ::trim_runs $corner $tail $results
-    return [orpine::ngspice::figure $results gm_us]
-}
-
-# Bisects the tail reference at a corner until Gm equals its tt value within
-# 1 %, once per corner, and records the trim in the run folder.
+# The trim at each corner is made once and shared by the tests below, so a
+# failed run fails every test that needs it.
 proc corner_trim {corner} {
-    global runs nominal_tail
+    global runs gm_target_us vtune_range devices corners
     if {![info exists ::trims]} {
         set ::trims [dict create]
     }
     if {![dict exists $::trims $corner]} {
-        set folder [file join $runs ${corner}_trim]
+        set folder [file join $runs $corner]
         file delete -force $folder
-        dict set ::trim_runs $corner [dict create]
-        set target [orpine::ngspice::figure [tt_nominal] gm_us]
-        set found [orpine::cellcheck::bisect [list corner_gm $corner $folder] \
-            [expr {$nominal_tail / 4}] [expr {4 * $nominal_tail}] $target \
-            -tolerance 0.01 -steps 16]
-        set tail [dict get $found value]
-        set results [dict get $::trim_runs $corner $tail]
-        lassign [orpine::cellcheck::least_margin [margins $results]] device margin
-
-        # record of the trim
-        set factor [expr {$tail / $nominal_tail}]
-        set measured [expr {[dict get $results itail_ua] / [dict get [tt_nominal] itail_ua]}]
-        set record [join [list \
-            "itail_ua             = [format %.3f [expr {$tail * 1e6}]]" \
-            "tail_factor          = [format %.4f $factor]" \
-            "tail_factor_measured = [format %.4f $measured]" \
-            "gm_us                = [dict get $results gm_us]" \
-            "gm_tt_us             = $target" \
-            "gain_db              = [dict get $results gain_db]" \
-            "least_margin_mv      = [format %.1f $margin]" \
-            "least_margin_device  = $device" \
-            "steps                = [dict get $found steps]"] \n]
-        set channel [open [file join $folder trim.txt] w]
-        puts $channel $record
-        close $channel
-        puts [format "gm_cell %s trim: tail %.2f uA, %.3f times tt, Gm %.2f uS, gain %.2f dB, least margin %.1f mV at %s" \
-            $corner [expr {$tail * 1e6}] $factor [dict get $results gm_us] \
-            [dict get $results gain_db] $margin $device]
-
-        dict set ::trims $corner [dict create tail $tail factor $factor \
-            target $target results $results]
+        set target [expr {$gm_target_us * [capacitor_ratio $corner]}]
+        set found [orpine::cellcheck::bisect [list small_signal_gm $corner [file join $folder trim]] \
+            {*}$vtune_range $target -tolerance 0.005 -steps 24]
+        set vtune [dict get $found value]
+        set point [orpine::cellbench::measure_point [list simulate $corner $vtune] $devices \
+            $target [dict get $corners $corner temp] [file join $folder point]]
+        dict set point vtune $vtune
+        dict set point target_us $target
+        foreach end {0 1} {
+            dict set point end_gm_us $end \
+                [small_signal_gm $corner [file join $folder ends] [lindex $vtune_range $end]]
+        }
+        lassign [dict get $point least_margin] device margin
+        puts [format "gm_cell %s trim: vtune %.4f V, Gm %.2f uS, tail %.2f uA, generator %.2f uA,\
+            secant %.3f, HD3 %.1f dB, gain %.2f dB, xi %.2f, least margin %.0f mV at %s,\
+            Gm at the vtune ends %.3f and %.3f of the target" \
+            $corner $vtune [dict get $point gm_small_us] [dict get $point i_cell_ua] \
+            [dict get $point i_gen_ua] [dict get $point secant] [dict get $point hd3_db] \
+            [dict get $point gain_db] [dict get $point xi] $margin $device \
+            [expr {[dict get $point end_gm_us 0] / $target}] \
+            [expr {[dict get $point end_gm_us 1] / $target}]]
+        dict set ::trims $corner $point
     }
     return [dict get $::trims $corner]
+}
+
+# Gm and headroom at one end of the vtune range at tt
+proc tune_end {end} {
+    global runs vtune_range devices
+    if {![info exists ::tune_ends]} {
+        set ::tune_ends [dict create]
+    }
+    if {![dict exists $::tune_ends $end]} {
+        set vtune [lindex $vtune_range [expr {$end eq "high"}]]
+        set folder [file join $runs tt_$end]
+        set results [simulate tt $vtune gm_cell_transfer {} [file join $folder transfer]]
+        set margins [orpine::cellbench::margins \
+            [simulate tt $vtune gm_cell_gm {} [file join $folder gm]] $devices]
+        dict set ::tune_ends $end [dict create gm_small_us [dict get $results gm_small_us] \
+            i_cell_ua [dict get $results i_cell_ua] margins $margins]
+        lassign [orpine::measure::worst $margins least] device margin
+        puts [format "gm_cell tt vtune %.1f V: Gm %.2f uS, tail %.2f uA, least margin %.0f mV at %s" \
+            $vtune [dict get $results gm_small_us] [dict get $results i_cell_ua] $margin $device]
+    }
+    return [dict get $::tune_ends $end]
+}
+
+# Scale of the cell that holds the DR row at every locked corner
+proc block {} {
+    global corners swing_rms dr_db
+    if {![info exists ::block]} {
+        set noises [dict create]
+        foreach corner [dict keys $corners] {
+            dict set noises $corner [dict get [corner_trim $corner] noise_rms]
+        }
+        set ::block [orpine::measure::block_scale $noises $swing_rms $dr_db]
+        puts [format "gm_cell block: scale %.3f, set by %s" {*}$::block]
+    }
+    return $::block
+}
+
+proc verdict {passes text} {
+    if {$passes} {
+        return ok
+    }
+    return $text
 }
 
 # ------------------------------------------------------------------------------
 # Typical corner
 # ------------------------------------------------------------------------------
 
-test gm_cell-tt-gm {Gm at tt and 17 uA is within 10 % of 80 uS} -body {
-    orpine::cellcheck::within [orpine::ngspice::figure [tt_nominal] gm_us] $gm_target_us 0.10
-} -result 1
-
-test gm_cell-tt-gm-half-device {Gm at tt is half the gm of one pair side within 5 %} -body {
-    set results [tt_nominal]
+test gm_cell-tt-gm-half-device {Gm at the tt trim is half the gm of one pair side within 5 %} -body {
+    set results [dict get [corner_trim tt] gm_results]
     orpine::cellcheck::within [dict get $results gm_us] \
         [expr {[dict get $results gm_device_us] / 2.0}] 0.05
 } -result 1
@@ -142,51 +174,96 @@ test gm_cell-tt-gm-half-device {Gm at tt is half the gm of one pair side within 
 # In the differential half circuit of node outn the side current gm vid/2
 # flows into the output conductance and into 2 C plus the node capacitance,
 # which gives Gm = (gm/2) / |go/(2 w C) + j (1 + Cnode/(2 C))|.
-test gm_cell-tt-gm-hand {AC Gm at tt agrees with the op hand calculation within 1 %} -body {
-    set results [tt_nominal]
-    set omega_c [expr {2 * acos(-1) * [dict get $load fmeas] * [dict get $load cload]}]
+test gm_cell-tt-gm-hand {AC Gm at the tt trim agrees with the op hand calculation within 1 %} -body {
+    set results [dict get [corner_trim tt] gm_results]
+    set omega_c [expr {2 * acos(-1) * 1e6 * 10e-12}]
     set go      [expr {1e-6 * ([dict get $results gds_pair_us] + [dict get $results gds_load_us])}]
     set cnode   [expr {1e-15 * [dict get $results cnode_ff]}]
     set gm_hand [expr {0.5 * [dict get $results gm_device_us]
-        / hypot($go / (2 * $omega_c), 1 + $cnode / (2 * [dict get $load cload]))}]
+        / hypot($go / (2 * $omega_c), 1 + $cnode / (2 * 10e-12))}]
     orpine::cellcheck::within [dict get $results gm_us] $gm_hand 0.01
 } -result 1
 
-test gm_cell-tt-headroom {every device at tt has VDS at least VDSsat + 50 mV} -body {
-    headroom_verdict [tt_nominal]
+test gm_cell-tt-tune-low {f0 at the lowest vtune is at most 0.769 of the tt trim} -body {
+    set ratio [expr {[dict get [tune_end low] gm_small_us] / [dict get [corner_trim tt] gm_small_us]}]
+    verdict [orpine::measure::at_most $ratio $tune_low_max] [format "ratio %.3f" $ratio]
 } -result ok
 
-# The passband gain row of the biquad needs at least 31.04 dB from every cell,
-# because two cells load each integrating node.
-proc gain_verdict {results} {
-    set cell [orpine::ngspice::figure $results gain_db]
-    set passband [orpine::cellcheck::passband_gain_db $cell]
-    if {$passband >= -0.5} {
-        return ok
-    }
-    return [format "cell gain %.2f dB gives %.3f dB of passband gain" $cell $passband]
+test gm_cell-tt-tune-high {f0 at the highest vtune is at least 1.429 of the tt trim} -body {
+    set ratio [expr {[dict get [tune_end high] gm_small_us] / [dict get [corner_trim tt] gm_small_us]}]
+    verdict [orpine::measure::at_least $ratio $tune_high_min] [format "ratio %.3f" $ratio]
+} -result ok
+
+foreach end {low high} {
+    test gm_cell-tt-tune-$end-headroom "every device at the $end vtune end has VDSsat + 50 mV" -body {
+        set margins [dict get [tune_end $end] margins]
+        lassign [orpine::measure::worst $margins least] device margin
+        verdict [orpine::cellcheck::headroom_passes $margins] \
+            [format "least margin %.1f mV at %s" $margin $device]
+    } -result ok
 }
 
-test gm_cell-tt-gain {the cell gain at tt holds the biquad passband gain within 0.5 dB} -body {
-    gain_verdict [tt_nominal]
-} -result ok
-
 # ------------------------------------------------------------------------------
-# Extreme corners, tail trimmed to the tt Gm
+# Every locked corner, trimmed to the tt Gm
 # ------------------------------------------------------------------------------
 
-foreach corner {ss_hot ff_cold sf_hot fs_cold} {
-    test gm_cell-$corner-trim "the $corner tail current brings Gm to the tt value within 1 %" -body {
-        set trim [corner_trim $corner]
-        orpine::cellcheck::within [dict get $trim results gm_us] [dict get $trim target] 0.01
+foreach corner [dict keys $corners] {
+    test gm_cell-$corner-trim "vtune at $corner brings Gm to its target within 0.5 %" -body {
+        set point [corner_trim $corner]
+        orpine::cellcheck::within [dict get $point gm_small_us] [dict get $point target_us] 0.005
     } -result 1
 
-    test gm_cell-$corner-headroom "every device at the $corner trim has VDS at least VDSsat + 50 mV" -body {
-        headroom_verdict [dict get [corner_trim $corner] results]
+    test gm_cell-$corner-tune-span "the vtune ends at $corner reach 10 % past the trim target" -body {
+        set point [corner_trim $corner]
+        set target [dict get $point target_us]
+        set low  [expr {[dict get $point end_gm_us 0] / $target}]
+        set high [expr {[dict get $point end_gm_us 1] / $target}]
+        verdict [expr {[orpine::measure::at_most $low [expr {1 - $tune_margin}]]
+            && [orpine::measure::at_least $high [expr {1 + $tune_margin}]]}] \
+            [format "ends give %.3f and %.3f of the target" $low $high]
     } -result ok
 
-    test gm_cell-$corner-gain "the cell gain at the $corner trim holds the biquad passband gain within 0.5 dB" -body {
-        gain_verdict [dict get [corner_trim $corner] results]
+    test gm_cell-$corner-headroom "every device at the $corner trim has VDSsat + 50 mV" -body {
+        set point [corner_trim $corner]
+        lassign [dict get $point least_margin] device margin
+        verdict [orpine::cellcheck::headroom_passes [dict get $point margins]] \
+            [format "least margin %.1f mV at %s" $margin $device]
+    } -result ok
+
+    test gm_cell-$corner-secant "secant Gm at +-100 mV is at least 0.95 of small-signal at $corner" -body {
+        set secant [dict get [corner_trim $corner] secant]
+        verdict [orpine::measure::at_least $secant $secant_min] [format "secant %.3f" $secant]
+    } -result ok
+
+    test gm_cell-$corner-hd3 "HD3 at 200 mVpp into the floating load is at most -40 dBc at $corner" -body {
+        set hd3 [dict get [corner_trim $corner] hd3_db]
+        verdict [orpine::measure::at_most $hd3 $hd3_max_db] [format "HD3 %.1f dBc" $hd3]
+    } -result ok
+
+    test gm_cell-$corner-gain "open-circuit gain is at least 34 dB at $corner" -body {
+        set gain [dict get [corner_trim $corner] gain_db]
+        verdict [orpine::measure::at_least $gain $gain_min_db] [format "gain %.2f dB" $gain]
+    } -result ok
+
+    # The sizer makes Gm1a larger than Gm1b by the correction for the tt gain,
+    # so the passband error is what the corner's gain leaves of it.
+    test gm_cell-$corner-gain-corrected "the gain correction sized at tt holds the passband within 0.35 dB at $corner" -body {
+        set error [orpine::cellcheck::corrected_gain_error_db \
+            [dict get [corner_trim $corner] gain_db] [dict get [corner_trim tt] gain_db]]
+        verdict [expr {abs($error) <= $gain_error_db}] [format "error %.3f dB" $error]
+    } -result ok
+
+    test gm_cell-$corner-block "the block estimate at $corner holds DR 60.5 dB within 200 uA" -body {
+        lassign [block] scale binding
+        set point [corner_trim $corner]
+        set current [expr {$scale * (4 * [dict get $point i_cell_ua] + [dict get $point i_gen_ua])
+            + $pending_ua}]
+        set dr [orpine::measure::dynamic_range_db $swing_rms \
+            [expr {[dict get $point noise_rms] / sqrt($scale)}]]
+        puts [format "gm_cell %s block: %.1f uA, DR %.2f dB" $corner $current $dr]
+        verdict [expr {[orpine::measure::at_most $current $supply_max_ua]
+            && [orpine::measure::at_least $dr [expr {$dr_db - 1e-6}]]}] \
+            [format "%.1f uA, DR %.2f dB" $current $dr]
     } -result ok
 }
 

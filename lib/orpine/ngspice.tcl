@@ -6,12 +6,13 @@ package require Tcl 8.6
 package provide orpine::ngspice 1.0
 
 namespace eval ::orpine::ngspice {
-    namespace export prepare run parse figure
+    namespace export prepare prepare_text replace_section run parse figure
 
     variable kit          ihp-sg13g2
     variable cpu_seconds  120
     variable wall_seconds 900
     variable processes    {tt ss ff sf fs}
+    variable passives     {typ bcs wcs}
 
     # Lines that void a run, matched without case. Only "failed!", the end of a
     # failed measure, is matched, because ngspice also reports gmin or source
@@ -32,18 +33,26 @@ namespace eval ::orpine::ngspice {
 # Deck preparation
 # ------------------------------------------------------------------------------
 
-# Settings: process (tt ss ff sf fs) rewrites the cornerMOSlv section, temp the
-# .temp line, and every other key the .param line of that name.
+# Settings: process (tt ss ff sf fs) rewrites the cornerMOSlv section, res and
+# cap (typ bcs wcs) the cornerRES and cornerCAP sections, temp the .temp line,
+# and every other key the .param line of that name.
 proc ::orpine::ngspice::prepare {deck settings} {
-    variable processes
-
     if {![file readable $deck]} {
         error "ngspice deck $deck not found"
     }
     set channel [open $deck r]
-    set lines [split [read $channel] \n]
+    set text [read $channel]
     close $channel
-    set folder [file dirname [file normalize $deck]]
+    return [prepare_text $text [file dirname [file normalize $deck]] $settings \
+        [file tail $deck]]
+}
+
+# Relative includes are resolved against folder.
+proc ::orpine::ngspice::prepare_text {text folder settings {name deck}} {
+    variable processes
+    variable passives
+
+    set lines [split $text \n]
 
     foreach {key value} $settings {
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $key]} {
@@ -59,6 +68,14 @@ proc ::orpine::ngspice::prepare {deck settings} {
                 }
                 set pattern {^(\.lib\s+\S*cornerMOSlv\.lib\s+)mos_\S+}
                 set value mos_$value
+            }
+            res - cap {
+                if {$value ni $passives} {
+                    error "unknown $key corner \"$value\""
+                }
+                set library [dict get {res cornerRES cap cornerCAP} $key]
+                set pattern "^(\\.lib\\s+\\S*$library\\.lib\\s+)${key}_\\S+"
+                set value ${key}_$value
             }
             temp {
                 set pattern {^(\.temp\s+)\S+}
@@ -77,7 +94,7 @@ proc ::orpine::ngspice::prepare {deck settings} {
             incr index
         }
         if {$hits != 1} {
-            error "deck [file tail $deck] has $hits lines for setting $key, needs exactly 1"
+            error "deck $name has $hits lines for setting $key, needs exactly 1"
         }
     }
 
@@ -92,6 +109,19 @@ proc ::orpine::ngspice::prepare {deck settings} {
         incr index
     }
     return [join $lines \n]
+}
+
+# Replaces the lines between "* NAME begin" and "* NAME end" with body.
+proc ::orpine::ngspice::replace_section {text name body} {
+    set lines [split $text \n]
+    set begins [lsearch -all -regexp $lines "^\\* $name begin\\s*\$"]
+    set ends   [lsearch -all -regexp $lines "^\\* $name end\\s*\$"]
+    if {[llength $begins] != 1 || [llength $ends] != 1 || $ends < $begins} {
+        error "deck has [llength $begins] begin and [llength $ends] end lines\
+            of section $name, needs one of each in order"
+    }
+    set body [split [string trimright $body \n] \n]
+    return [join [lreplace $lines $begins+1 $ends-1 {*}$body] \n]
 }
 
 # ------------------------------------------------------------------------------

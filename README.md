@@ -12,12 +12,13 @@ schematic level.
 
 ## 1 Status
 
-The first transconductor cell, gm_cell, is in place. Its netlist is
-hand-written in templates/gm_cell.spice, and layout/gm_cell.tcl draws its
-layout with the kit's device generators. The spec reader, the
-characterisation, the sizer and the biquad are not built yet. Everything that
-is not met or not built yet is listed in signoff/pending, which `make test`
-prints.
+The transconductor gm_cell and its tuning generator tune_gen are in place.
+Their netlists are hand-written in templates/, and layout/gm_cell.tcl and
+layout/tune_gen.tcl draw their layouts with the kit's device generators. The
+cell was chosen by the study in study/gm_cell_repair.tcl (gm_cell note in
+doc/gm_cell.md). The spec reader, the characterisation, the sizer and the
+biquad are not built yet. Everything that is not met or not built yet is
+listed in signoff/pending, which `make test` prints.
 
 ## 2 Tools
 
@@ -49,7 +50,7 @@ Two commands do all the set-up on a fresh machine.
 
 | Command | Does |
 |---|---|
-| `make` | draws the gm_cell layout into build/layout |
+| `make` | draws the gm_cell and tune_gen layouts into build/layout |
 | `make test` | runs the Tcl tests, builds every layout from source, runs `signoff run` on both configurations and prints signoff/pending |
 
 `make test` fails when a test outside tests/known_misses fails or when a

@@ -2,121 +2,220 @@
 
 ## 1 Circuit
 
-gm_cell is the first-cut transconductor of gmc_biquad. An NMOS differential
-pair drives PMOS current-source loads, and an NMOS tail sets the current. The
-load gates are one port (cmfb), which the common-mode feedback of the node
-drives, and the tail gate is the bias port (nbias) from the tuning generator.
-The netlist is hand-written in templates/gm_cell.spice, and layout/gm_cell.tcl
-draws the layout.
+gm_cell is the transconductor of gmc_biquad. An NMOS differential pair in weak
+inversion drives PMOS current-source loads, and an NMOS tail sets the current.
+The load gates are one port (cmfb), which the common-mode feedback of the node
+drives. The tail gate (nbias) comes from tune_gen, which turns vtune into the
+tail current, so Gm rises with vtune. The netlists are hand-written in
+templates/gm_cell.spice and templates/tune_gen.spice, and layout/gm_cell.tcl
+and layout/tune_gen.tcl draw the layouts.
 
-The ports are listed below.
+Each side of the pair delivers gm vid/2, so against the floating integrating
+capacitor the cell's Gm is half the gm of one pair side.
+
+The ports of gm_cell are listed below.
 
 | Port | Direction | Function |
 |---|---|---|
 | inp, inn | input | differential input, common mode 0.7 V |
 | outp, outn | output | differential output current, common mode 0.7 V |
 | cmfb | input | gate of the PMOS loads |
-| nbias | input | gate of the tail, 1:1 with a reference of two tail units |
+| nbias | input | gate of the tail, from tune_gen |
 | vdd, vss | supply | 1.2 V nominal |
 
-Each side of the pair delivers gm vid/2, so against the floating integrating
-capacitor the cell's Gm is half the gm of one pair side.
+The ports of tune_gen are listed below. They are the block's own vtune and
+ibias ports, so the block's port table is unchanged.
 
-## 2 Sizing
+| Port | Direction | Function |
+|---|---|---|
+| vtune | input | tuning voltage, 0.2 V to 1.0 V |
+| ibias | input | bias current, 5 uA nominal, sunk by the cell |
+| nbias | output | tail gate of every gm_cell |
+| vdd, vss | supply | 1.2 V nominal |
 
-The cell was sized by hand for the biquad at tt: Gm near 80 uS, so about
-160 uS of gm per pair side, the pair near gm/ID = 18, and about 60 um2 per
-pair device for offset. The table below comes from `tclsh
-study/gm_cell_sizing.tcl`, which finds the current of one pair side (two units
-in parallel, VDS = 0.4 V, source and bulk at vss) at gm = 160 uS. The 11/2.7
-unit was chosen because it gives gm/ID = 18.0 at tt with 59.4 um2 per device.
+## 2 Cell study
 
-| Corner | Unit W/L (um) | VGS (V) | ID (uA) | gm/ID (1/V) | VDSsat (V) |
-|---|---|---|---|---|---|
-| tt, 27 C | 15/2 | 0.203 | 7.10 | 22.6 | 0.118 |
-| tt, 27 C | 12/2.5 | 0.232 | 8.30 | 19.3 | 0.126 |
-| tt, 27 C | 11/2.7 | 0.245 | 8.89 | 18.0 | 0.130 |
-| tt, 27 C | 10/3 | 0.262 | 9.74 | 16.4 | 0.137 |
-| ss, 125 C | 11/2.7 | 0.259 | 13.91 | 11.5 | 0.185 |
-| ff, -40 C | 11/2.7 | 0.230 | 6.33 | 25.3 | 0.099 |
+The first cut of gm_cell met the current budget but not the linear range or
+the gain that the biquad needs. Before the rest of the tool is built around
+the cell, five candidates were
+run at every locked corner. Each candidate was trimmed at every corner until
+its small-signal Gm equalled its tt value times the cap_cmim corner
+(1.1 at ss_hot, 0.9 at ff_cold), as the filter trims f0, and then measured
+with the benches of section 5. The candidates are listed below.
 
-The loads were given W/L = 8 per side at L = 3 um (72 um2 per device), which
-keeps their gm at about 0.6 of the pair's and their VDSsat within the 0.38 V
-that an output at 0.7 V leaves at 1.08 V. The tail has two units of 10/2.
+| Candidate | Cell | Trim |
+|---|---|---|
+| plain | the first cut (templates/gm_cell.spice), pair 2 x 11/2.7 a side | tail current |
+| triode | pair 3 x 10/4 a side, split tails at a fixed 18.5 uA, a 6/4 triode NMOS between the sources with its gate at vtune, loads 2 x 6/6 a side | vtune on the triode gate |
+| rdeg_3, rdeg_6, rdeg_10 | pair 4 x 10/3 a side, split tails, an rppd of 1 um width and 3, 6 or 10 um length between the sources (N = 0.2 to 0.6), loads 4 x 8/4 a side | tail current |
 
-The device sizes are listed below. Every device is a single finger.
+The block estimate scales each cell by the least factor k that holds the
+dynamic range row with 0.5 dB of margin at every corner, from the cell's own
+input-referred noise spectrum. The biquad output noise density is
+2 S_v |H|^2 (1 + 2 (f/f0)^2), integrated from 100 Hz to 15.9 MHz. Four cells
+at k times their current are added to 27 uA for the common-mode loops (two of
+6 uA), the 5 uA bias input and 10 uA for the tuning stage, which are not
+drawn yet. The table gives the figures at tt, ss_hot and ff_cold. They come
+from `tclsh study/gm_cell_repair.tcl NAME` for each candidate and
+`tclsh study/gm_cell_repair.tcl report`, which writes
+build/study/gm_cell_repair/results.txt and also holds sf_hot and fs_cold.
 
-| Devices | Type | Unit W/L (um) | Units | Nets (drain, gate, source) |
-|---|---|---|---|---|
-| xa1, xa2 | sg13_lv_nmos | 11/2.7 | 2 | outn, inp, tail |
-| xb1, xb2 | sg13_lv_nmos | 11/2.7 | 2 | outp, inn, tail |
-| xdn1, xdn2 | sg13_lv_nmos | 11/2.7 | 2 | dummies at vss |
-| xc1, xc2 | sg13_lv_pmos | 12/3 | 2 | outn, cmfb, vdd |
-| xd1, xd2 | sg13_lv_pmos | 12/3 | 2 | outp, cmfb, vdd |
-| xdp1, xdp2 | sg13_lv_pmos | 12/3 | 2 | dummies at vdd |
-| xt1, xt2 | sg13_lv_nmos | 10/2 | 2 | tail, nbias, vss |
+| Candidate | Corner | Trim | Cell current (uA) | Secant at +-100 mV | HD3 at 200 mVpp (dBc) | Gain (dB) | xi at 1 MHz | Least margin (mV) | Block (uA) | Block DR (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| plain | tt | 16.9 uA | 18.0 | 0.846 | -27.4 | 27.78 | 1.62 | 163 | 108 | 62.1 |
+| plain | ss_hot | 31.9 uA | 32.3 | 0.944 | -36.6 | 26.44 | 1.77 | 122 | 173 | 60.9 |
+| plain | ff_cold | 10.1 uA | 11.2 | 0.702 | -20.8 | 28.51 | 1.54 | 176 | 78 | 63.1 |
+| triode | tt | 0.850 V | 20.2 | 0.968 | -41.6 | 26.42 | 2.18 | 162 | none | none |
+| triode | ss_hot | not reached | | | | | | | | |
+| triode | ff_cold | 0.748 V | 20.5 | 0.974 | -43.6 | 26.45 | 2.98 | 187 | none | none |
+| rdeg_3 | tt | 30.1 uA | 32.1 | 0.895 | -30.9 | 28.67 | 1.61 | 165 | 121 | 62.1 |
+| rdeg_3 | ss_hot | 59.2 uA | 60.0 | 0.968 | -41.9 | 25.64 | 1.79 | 60 | 203 | 60.8 |
+| rdeg_3 | ff_cold | 17.0 uA | 19.1 | 0.758 | -22.9 | 29.65 | 1.51 | 177 | 83 | 63.1 |
+| rdeg_6 | tt | 30.1 uA | 32.1 | 0.920 | -33.5 | 28.50 | 1.76 | 165 | 140 | 62.1 |
+| rdeg_6 | ss_hot | 62.8 uA | 63.5 | 0.979 | -45.9 | 24.95 | 2.01 | 53 | 251 | 60.7 |
+| rdeg_6 | ff_cold | 16.3 uA | 18.4 | 0.790 | -24.2 | 29.44 | 1.62 | 176 | 92 | 63.2 |
+| rdeg_10 | tt | 30.1 uA | 32.1 | 0.944 | -36.6 | 28.26 | 1.97 | 165 | 171 | 62.2 |
+| rdeg_10 | ss_hot | 66.5 uA | 67.0 | 0.988 | -50.7 | 24.03 | 2.33 | 46 | 328 | 60.5 |
+| rdeg_10 | ff_cold | 15.6 uA | 17.6 | 0.826 | -26.0 | 29.16 | 1.76 | 175 | 106 | 63.3 |
 
-## 3 Measured figures
+The triode cell reaches no trim at ss_hot or sf_hot. With vtune at 1.0 V its
+Gm is 39.7 uS at ss_hot against the 50.8 uS needed, and at tt the highest
+vtune gives 58.4 uS against the 66.1 uS of the tune_high row. Its triode
+device sits at the pair's source, about 0.4 V above vss, so at 1.08 V a gate
+of at most 1.0 V leaves too little overdrive once the mobility has fallen at
+125 C. Holding the tail fixed therefore does not work, because the degeneration
+cannot then make up the 25 % loss of pair gm/ID at 125 C.
 
-The figures below come from `tclsh tests/all.tcl` (tests/gm_cell.test) on the
-schematic, with benches/gm_cell_gm.sp. The bench holds the output common mode at
-0.7 V with an ideal loop, loads the outputs with 10 pF floating and measures Gm
-from the capacitor voltage at 1 MHz. At tt the tail reference is 17 uA. At
-every other corner it is found by bisection until Gm equals its tt value within
-1 %. Every device is judged, and the table gives the least margin of each group.
+The resistor-degenerated cells show the other side of the same problem. The
+cell's linear range grows with (1 + N) over gm/ID, but a trimmed tail falls to
+0.55 of its tt value at ff_cold and rises to about 2 at ss_hot. The cold corners
+are therefore the least linear, while ss_hot sets the current. Degeneration
+raises the noise per unit of Gm through the resistor and through the loads,
+whose noise counts (1 + N) times against the lower Gm. The least degenerated
+cell, rdeg_3, already needs 203 uA at ss_hot and gains 3.5 dB of HD3 at tt and
+2 dB at ff_cold over the plain pair. HD3 reaches -40 dBc only where the side
+current is about three times Gm vpeak, as in rdeg_10 at ss_hot (33.5 uA a side
+for 10.9 uA of signal, -50.7 dBc), and holding that ratio at the cold corners
+as well would take the block far past the 328 uA of that candidate.
+
+## 3 Choice
+
+The binding rows win over linearity, so the plain pair is kept and its tail is
+tuned. It is the only candidate whose block estimate holds the supply_current
+row, at 173 uA, with the dynamic_range row met at every corner. The linearity
+target (secant ratio 0.95 and HD3 of -40 dBc at 200 mVpp) stays listed as
+orpine:cell:gm_cell:linear_range with its best figures, which are those of
+section 4.
+
+The open-circuit gain of 26.2 dB to 28.8 dB stays below the 34 dB target,
+because the pair's gds at VDS = VGS sets it, and the pair has no room for a
+cascode under the 0.7 V common mode. The passband gain row is held instead by a gain
+correction that the sizer predicts. The input cell Gm1a is made larger than
+Gm1b by 1 + 2/A + 4/A^2, taken from the tt gain (1.0881 for 27.76 dB), and the
+gain spread over the corners then leaves a passband error of -0.15 dB at
+sf_hot and +0.09 dB at fs_cold. The correction is the sizer's job and waits for
+it, so the row orpine:cell:gm_cell:output_gain is narrowed to it.
+
+## 4 Tuning generator
+
+tune_gen is a V-to-I stage. The NMOS xmv (4/2) takes vtune on its gate, and a
+long NMOS in triode (xmr, 1/12, gate at vdd) degenerates its source. The
+current is mirrored 1:1 by xp1 and xp2 into the tail reference xnb (10/8),
+whose gate is nbias. A floor current of ibias/5 from xn1 flows in parallel
+with xmv. The triode degeneration replaces the planned resistor, because
+Magic writes rppd and rhigh without the EXTBlock layer that the kit's deck
+needs. Its resistance rises at ss_hot, which lowers the current there, and the
+slope was chosen with that margin.
+
+At tt the floor gives a tail current of 8.24 uA at vtune = 0.2 V and a Gm of
+0.573 of the trim, below the 0.769 of the tune_low row. At ff_cold the floor
+gives 0.838 of the trim target, which lies between the target itself and the
+0.707 that the trim would need with half of C2, as design review finding 3
+asks. A halved C2 therefore leaves f0 about 18 % high at ff_cold. The highest
+vtune gives a tail current of 74.7 uA and a Gm of 2.54 times the trim at tt,
+where xmv is 109 mV into triode and its current has saturated. The ceiling is
+least at ss_hot, at 1.159 of the target.
+
+The trim points at every locked corner are listed below, from
+`tclsh tests/all.tcl gm_cell` (tests/gm_cell.test). The target is 80 uS times
+the cap_cmim corner. The span columns give the Gm that the ends of the vtune
+range reach, as a fraction of the target.
+
+| Corner | Target (uS) | vtune (V) | Tail (uA) | tune_gen (uA) | Gm at 0.2 V | Gm at 1.0 V |
+|---|---|---|---|---|---|---|
+| tt | 80.0 | 0.341 | 17.74 | 6.32 | 0.576 | 2.550 |
+| ss_hot | 88.0 | 0.688 | 31.42 | 10.65 | 0.423 | 1.159 |
+| ff_cold | 72.0 | 0.234 | 10.95 | 3.89 | 0.838 | 4.913 |
+| sf_hot | 80.0 | 0.525 | 27.13 | 8.84 | 0.531 | 1.389 |
+| fs_cold | 80.0 | 0.288 | 12.66 | 4.86 | 0.628 | 4.151 |
+
+Every trim lies at least 10 % in Gm inside the ends of the vtune range. The
+least margins are at ff_cold near the floor (16 %) and at ss_hot near the
+ceiling (16 %).
+
+## 5 Benches
+
+The cell benches are in benches/ and hold a marked cell section, which the
+study swaps for each candidate. gm_cell_transfer.sp holds the outputs at vcm
+with voltage sources and gives the small-signal Gm, the DC transfer (for the
+secant ratio at +-100 mV) and the input-referred noise from 100 Hz to
+20 MHz. gm_cell_hd3.sp drives a 100 mV peak cosine at 318 kHz (f0/5) into a
+floating capacitor sized so that the output swing equals the input swing,
+with a tenth of it from each output to vss, and takes HD3 of the capacitor
+current over four whole periods. gm_cell_gm.sp gives the Gm into 10 pF at
+1 MHz, the open-circuit gain at 100 Hz, the device margins and the values for
+the hand calculation. A DC servo with a 1 s time constant holds the
+differential output at zero in the two benches with a floating load, because
+ngspice otherwise settles on a latched point with one side in triode.
+
+## 6 Measured figures
+
+The figures at each trim point are listed below, from tests/gm_cell.test.
+Every device of both cells is judged for headroom except xmr, which works in
+triode by design.
 
 | Figure | tt | ss_hot | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| tail reference (uA) | 17.00 | 27.16 | 11.72 | 26.66 | 12.22 |
-| reference over tt | 1 | 1.598 | 0.689 | 1.568 | 0.719 |
-| Gm (uS) | 81.04 | 80.74 | 81.09 | 81.01 | 81.70 |
-| VDS - VDSsat, pair (mV) | 162.7 | 123.1 | 178.9 | 106.3 | 195.1 |
-| VDS - VDSsat, loads (mV) | 323.7 | 133.6 | 485.7 | 138.0 | 484.5 |
-| VDS - VDSsat, tail (mV) | 263.8 | 183.5 | 315.1 | 202.0 | 297.5 |
-| open-circuit differential gain (dB) | 28.92 | 27.12 | 30.24 | 27.03 | 30.32 |
+| Gm (uS) | 80.37 | 87.68 | 72.13 | 80.11 | 79.62 |
+| secant at +-100 mV | 0.845 | 0.943 | 0.699 | 0.935 | 0.722 |
+| HD3 at 200 mVpp (dBc) | -27.3 | -36.3 | -20.7 | -35.2 | -21.5 |
+| open-circuit gain (dB) | 27.76 | 26.42 | 28.46 | 26.24 | 28.77 |
+| xi at 1 MHz | 1.62 | 1.77 | 1.54 | 1.76 | 1.54 |
+| least margin (mV) | 128 at xnb | 53 at xmv | 140 at xnb | 71 at xnb | 161 at xnb |
+| block current (uA) | 105.7 | 173.4 | 71.7 | 151.6 | 80.7 |
+| block DR (dB) | 62.14 | 60.85 | 63.03 | 60.50 | 63.42 |
 
-At tt, Gm lies 1.3 % above the 80 uS target, half the gm of one pair side is
-81.29 uS and the pair runs at gm/ID = 18.03. Every device keeps at least
-VDSsat + 50 mV at every corner, with the least margin at the pair at sf_hot.
-Note that the 17 uA reference gives 18.04 uA in the tail at tt, because the
-tail runs at a higher VDS than the reference diode. The test also compares the
-AC Gm with a hand calculation from the operating point (half the side gm, with
-the output conductance and node capacitance), which agrees within 0.01 %.
+The block estimate scales the cell by 1.147, set by sf_hot, so C2 is
+6.6 pF, and it adds the generator's current at the same scale and 17 uA for
+the common-mode loops and the bias input. At tt the AC Gm agrees with a hand
+calculation from the operating point (half the side gm, with the output
+conductance and the node capacitance) within 1 %. At the tt vtune ends the
+cell devices keep at least 107 mV, and xmv is 109 mV into triode at 1.0 V.
 
-## 4 Layout
+## 7 Layout
 
-The layout is placed symmetric about its vertical axis. The tail row, the pair
-row and their metal2 tracks sit inside a p+ substrate ring tied to vss. The
-pair is drawn as dummy, A, B, B, A, dummy, so both sides share one centroid.
-The loads are drawn the same way inside an n-well with an n+ ring tied to vdd.
-Gates rise to their tracks and drains and sources drop to theirs in metal1,
-and metal3 straps join the tracks of tail, outp and outn across rows.
+gm_cell is drawn as in the first cut. The pair is dummy, A, B, B, A, dummy in
+a p+ substrate ring tied to vss, and the loads are drawn the same way in an
+n-well with an n+ ring tied to vdd.
 
-signoff reports zero DRC errors on the kit's deck, an LVS match of 14 devices
-and 8 ports, an area of 1833.1 um2 and 79.3 fF of extracted wiring
-capacitance (`signoff run signoff/gmc_biquad.toml`).
+tune_gen holds two NMOS rows in one substrate ring and the PMOS mirror in an
+n-well ring above them. The lower row holds the six 2/4 units in the
+schematic's order (n0a, n0b, n1, n0c, n0d, n0e), so xn1 lies 3.2 um from the
+centroid of the five diode units. A single row of six cannot place it on the
+centroid, and the ratio error that a gradient gives moves only the floor. The
+upper row holds xnb, xmv and xmr, and xp1 and xp2 sit side by side.
 
-## 5 Open points
+The signoff figures of both cells are listed below, from
+`signoff run signoff/gmc_biquad.toml`.
 
-The two points below keep the cell open in signoff/pending.
+| Cell | DRC | LVS | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|
+| gm_cell | no violation | 14 devices, 8 ports | 1833.1 | 79.3 |
+| tune_gen | no violation | 11 devices, 5 ports | 1482.6 | 44.5 |
 
-The open-circuit gain is too low for the passband gain row. Each integrating
-node carries the outputs of two cells, so the biquad's DC gain is
-1/(1 + x + x^2) with x = 2/A, and the -0.5 dB end of the row needs
-A = 31.04 dB. The cell gives 27.03 dB to 30.32 dB over the corners, which
-would put the passband at -0.53 dB to -0.81 dB. The pair sets the output
-conductance, because with equal input and output common mode its VDS equals
-its VGS of about 0.29 V. The five cases stay in tests/known_misses.
+## 8 Open points
 
-The linear range is too small for the 200 mVpp swing that the dynamic range
-row assumes. `tclsh study/gm_cell_large_signal.tcl` gives the results below,
-for outputs held at 0.7 V and the tail current of the tt Gm.
-
-| Corner | Tail | Secant Gm at +-100 mV | HD3 at 200 mVpp, 318 kHz |
-|---|---|---|---|
-| tt | 17.00 uA | 0.847 of small-signal | -27.4 dBc |
-| ff_cold | 11.89 uA | 0.724 of small-signal | -21.6 dBc |
-
-A behavioural biquad of such cells (Second review studies, section 1) loses 2.83 dB at
-f0 and reaches -19.4 dBc of HD3 at f0/5. A linearised cell is needed before
-the biquad is laid out.
+The linear range is listed as orpine:cell:gm_cell:linear_range with the
+figures of section 6. The test cases of the secant ratio, HD3 and the 34 dB
+gain at every corner and the headroom of xmv at the highest vtune stay in
+tests/known_misses.
