@@ -60,10 +60,11 @@ ccm    cmfb  0     10p
 * DC servo of the differential output. With the floating load alone the
 * operating point is set only by the output conductance, and ngspice can settle
 * on a latched point with one side in triode. The servo holds vod at zero at
-* the operating point and is open above 1 Hz.
+* the operating point. Its 1e6 s time constant keeps it out of the gain read
+* at 100 Hz, where a 1 s constant would still add 1.6 uS.
 esrv   srvin 0     outp outn 1
 rsrv   srvin srv   1meg
-csrv   srv   0     1u
+csrv   srv   0     1
 gsrvp  outp  0     srv 0  1m
 gsrvn  outn  0     srv 0 -1m
 

@@ -66,10 +66,10 @@ bcm    cmfb  0     v = min(max({vdd/2} + 5*((v(outp)+v(outn))/2 - {vcm}), 0), {v
 * DC servo of the differential output. With the floating load alone the
 * operating point is set only by the output conductance, and ngspice can settle
 * on a latched point with one side in triode. The servo pulls vod to zero at
-* the operating point and is frozen by its 1 s time constant during the tone.
+* the operating point and is frozen by its time constant during the tone.
 esrv   srvin 0     outp outn 1
 rsrv   srvin srv   1meg
-csrv   srv   0     1u
+csrv   srv   0     1
 gsrvp  outp  0     srv 0  1m
 gsrvn  outn  0     srv 0 -1m
 

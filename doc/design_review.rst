@@ -215,3 +215,82 @@ both cases hold:
 Case 4 holds for the headroom. The missing VSB axis moves gm/ID by only
 +0.8 % (18.02 to 18.17), so the tail current taken from the tables is hardly
 affected.
+
+4 Review of the gm_cell repair
+==============================
+
+The gm_cell repair changed the tuning mechanism and the budgets, so the
+requirements, the plan and the gm_cell note were given to a reviewer with no
+part in the change. The reviewer ran the cells and a biquad of four real
+cells with tune_gen and ideal common-mode loops in ngspice. The table below
+lists the six findings in the form of section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The DC servo of gm_cell_gm.sp, with its 1 s time constant, still added
+       1.6 uS at 100 Hz against the cell's 2.9 uS, so the bench read the gain
+       0.7 dB to 1.8 dB low (27.77 dB at tt against 28.92 dB). A correction
+       sized from it left fs_cold at +0.19 dB, or +0.47 dB with 3 sigma of
+       mismatch.
+     - medium
+     - Servo time constant raised to 1e6 s. The correction is centred on the
+       gains of every corner (0.674 dB) and leaves -0.13 dB to +0.13 dB.
+     - Tests gm_cell-CORNER-gain-corrected at the five locked corners, and
+       the centring cases in tests/checks.test. Biquad gain with the
+       correction, not built yet, step 5.
+   * - 2
+     - Finite cell gain lowers the pole Q to 0.7071 sqrt(1 + 2/A + 4/A^2) /
+       (1 + 3/A). With exact capacitors the biquad gives Q = 0.6645 at tt and
+       0.6558 at ff, 125 C, 1.08 V, which leaves 3 % above the 0.6363 end of
+       the q row before mismatch and extraction.
+     - medium
+     - The sizer pre-distorts C1/C2 by the same relation, about 1.76 at the
+       tt gain. Listed in orpine:cell:gm_cell:output_gain.
+     - Equation with its worked number, step 2. Prediction check of Q, step
+       4. q row on the schematic, step 5.
+   * - 3
+     - At the crossing ff, 125 C, 1.08 V the trimmed cell leaves xnb 10 mV
+       and the pair 50 mV above VDSsat at DC, and at the 200 mVpp peak the
+       pair is 27 mV into triode, with an intrinsic gain of 8.7.
+     - medium
+     - Listed in orpine:study:crossings. The crossing run of step 5 decides
+       between keeping the corner with a mended pair or tail reference and
+       narrowing the row.
+     - Crossing run on the schematic, step 5.
+   * - 4
+     - At ss_hot the trim stopped 0.4 % short of its target, where xmv of
+       tune_gen kept 53 mV. At the target it kept 49 mV.
+     - low
+     - Trim tolerance tightened to 0.1 %, and the triode degeneration xmr
+       shortened from 12 um to 10 um. xmv now keeps more than 96 mV at the
+       ss_hot trim.
+     - Tests gm_cell-ss_hot-trim and gm_cell-ss_hot-headroom.
+   * - 5
+     - The block estimate counted 12 uA for the common-mode loops against the
+       plan's 16 uA and left out the larger tail of Gm1a, 3.2 uA at ss_hot.
+     - low
+     - Both added. The ss_hot estimate is 181.0 uA.
+     - Tests gm_cell-CORNER-block.
+   * - 6
+     - The note gave C2 = 6.6 pF, while 80 uS times 1.147 over
+       (sqrt(2) 2 pi 1.59 MHz) is 6.49 pF, parasitics included.
+     - low
+     - The note states the total C2 from the scale of the test run.
+     - None, a figure of the gm_cell note.
+
+The reviewer also checked, and found to hold, the trims inside 0.2 V to
+1.0 V at every locked corner and at the crossings ss at -40 C, ff at 125 C and
+1.08 V, ss with bcs capacitors and ff with wcs capacitors, the floor and
+ceiling under 40 mismatch samples, the halved C2 at ff_cold (f0 15 % high), the
+DR estimate against a biquad .noise run (the estimate is 0.6 dB to 0.8 dB
+pessimistic), the block current at ss_hot (138.9 uA simulated against 141.3 uA
+estimated at unit scale) and the offset sigma of 0.92 mV at tt in 60 samples.
+The floor scales with ibias, whose tolerance is not stated yet.

@@ -19,7 +19,7 @@ set mirror_l  4.0
 set vi_w      4.0
 set vi_l      2.0
 set degen_w   1.0
-set degen_l  12.0
+set degen_l  10.0
 set ref_w    10.0
 set ref_l     8.0
 set load_w   10.0

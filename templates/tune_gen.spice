@@ -15,7 +15,7 @@ xn0e  ibias ibias vss  vss  sg13_lv_nmos w=2u l=4u ng=1
 
 * V-to-I stage with a triode degeneration
 xmv   pv    vtune sv   vss  sg13_lv_nmos w=4u l=2u ng=1
-xmr   sv    vdd   vss  vss  sg13_lv_nmos w=1u l=12u ng=1
+xmr   sv    vdd   vss  vss  sg13_lv_nmos w=1u l=10u ng=1
 
 * PMOS mirror, 1:1
 xp1   pv    pv    vdd  vdd  sg13_lv_pmos w=10u l=2u ng=1

@@ -125,30 +125,50 @@ test passband-gain-negative {a cell gain below 0 dB is an error} -body {
     orpine::cellcheck::passband_gain_db -3
 } -returnCodes error -match glob -result {*gives no integrator}
 
-# 27.8 dB is A = 24.55, so 1 + 2/A + 4/A^2 = 1 + 0.08147 + 0.00664 = 1.0881.
-test gain-correction-hand {the correction for 27.8 dB cells is 1.0881 by hand} -body {
-    format %.4f [orpine::cellcheck::gain_correction 27.8]
-} -result 1.0881
+# 27.8 dB is A = 24.55, so 1 + 2/A + 4/A^2 = 1 + 0.08147 + 0.00664 = 1.0881,
+# which is 0.7335 dB.
+test gain-correction-hand {the correction for 27.8 dB cells alone is 0.7335 dB by hand} -body {
+    format %.4f [orpine::cellcheck::centred_correction_db {27.8}]
+} -result 0.7335
+
+test gain-correction-least-first {the correction is centred when the lowest gain comes first} -body {
+    format %.4f [orpine::cellcheck::centred_correction_db {26.0 28.0 30.0}]
+} -result [format %.4f [expr {-([orpine::cellcheck::passband_gain_db 26.0]
+    + [orpine::cellcheck::passband_gain_db 30.0]) / 2.0}]]
+
+test gain-correction-least-last {the correction is centred when the lowest gain comes last} -body {
+    format %.4f [orpine::cellcheck::centred_correction_db {30.0 28.0 26.0}]
+} -result [format %.4f [expr {-([orpine::cellcheck::passband_gain_db 26.0]
+    + [orpine::cellcheck::passband_gain_db 30.0]) / 2.0}]]
 
 test gain-correction-sized {cells of the sized gain leave no error} -body {
-    expr {abs([orpine::cellcheck::corrected_gain_error_db 27.8 27.8]) < 1e-12}
+    expr {abs([orpine::cellcheck::corrected_gain_error_db 27.8 0.7335]) < 1e-4}
 } -result 1
 
-# Sized at 27.8 dB, 24.53 dB cells give -0.3497 dB and 24.51 dB cells -0.3523 dB.
-test gain-corrected-just-inside {24.53 dB cells stay within 0.35 dB of the sized gain} -body {
-    expr {abs([orpine::cellcheck::corrected_gain_error_db 24.53 27.8]) <= 0.35}
+# With 0.7335 dB of correction, 24.53 dB cells give -0.3497 dB and 24.51 dB
+# cells -0.3523 dB.
+test gain-corrected-just-inside {24.53 dB cells stay within 0.35 dB} -body {
+    expr {abs([orpine::cellcheck::corrected_gain_error_db 24.53 0.73353]) <= 0.35}
 } -result 1
 
-test gain-corrected-just-past {24.51 dB cells fall outside 0.35 dB of the sized gain} -body {
-    expr {abs([orpine::cellcheck::corrected_gain_error_db 24.51 27.8]) <= 0.35}
+test gain-corrected-just-past {24.51 dB cells fall outside 0.35 dB} -body {
+    expr {abs([orpine::cellcheck::corrected_gain_error_db 24.51 0.73353]) <= 0.35}
 } -result 0
 
 test gain-corrected-higher {cells above the sized gain give a positive error} -body {
-    expr {[orpine::cellcheck::corrected_gain_error_db 30.0 27.8] > 0}
+    expr {[orpine::cellcheck::corrected_gain_error_db 30.0 0.7335] > 0}
 } -result 1
 
 test gain-correction-garbled {a cell gain that is not a number is an error} -body {
-    orpine::cellcheck::gain_correction 27.8dB
+    orpine::cellcheck::centred_correction_db {27.8dB}
+} -returnCodes error -match glob -result {*not a number}
+
+test gain-correction-empty {no cell gain is an error} -body {
+    orpine::cellcheck::centred_correction_db {}
+} -returnCodes error -result {no cell gains given}
+
+test gain-corrected-garbled {a correction that is not a number is an error} -body {
+    orpine::cellcheck::corrected_gain_error_db 27.8 0.7dB
 } -returnCodes error -match glob -result {*not a number}
 
 # ------------------------------------------------------------------------------

@@ -40,12 +40,12 @@ set tune_low_max   0.769
 set tune_high_min  1.429
 
 # block estimate: DR row with its margin, supply row, and the currents of the
-# parts that are not drawn yet (two common-mode loops of 6 uA and the 5 uA
+# parts that are not drawn yet (two common-mode loops of 8 uA and the 5 uA
 # bias input)
 set swing_rms      [expr {0.2 / (2 * sqrt(2))}]
 set dr_db          60.5
 set supply_max_ua  200.0
-set pending_ua     17.0
+set pending_ua     21.0
 
 # Devices judged for headroom. xmr, the triode degeneration of the V-to-I
 # stage, works below VDSsat by design and is left out.
@@ -95,7 +95,7 @@ proc corner_trim {corner} {
         file delete -force $folder
         set target [expr {$gm_target_us * [capacitor_ratio $corner]}]
         set found [orpine::cellcheck::bisect [list small_signal_gm $corner [file join $folder trim]] \
-            {*}$vtune_range $target -tolerance 0.005 -steps 24]
+            {*}$vtune_range $target -tolerance 0.001 -steps 30]
         set vtune [dict get $found value]
         set point [orpine::cellbench::measure_point [list simulate $corner $vtune] $devices \
             $target [dict get $corners $corner temp] [file join $folder point]]
@@ -138,6 +138,21 @@ proc tune_end {end} {
             $vtune [dict get $results gm_small_us] [dict get $results i_cell_ua] $margin $device]
     }
     return [dict get $::tune_ends $end]
+}
+
+# Gm1a correction centred on the gains of every locked corner, in dB
+proc correction {} {
+    global corners
+    if {![info exists ::correction]} {
+        set gains {}
+        foreach corner [dict keys $corners] {
+            lappend gains [dict get [corner_trim $corner] gain_db]
+        }
+        set ::correction [orpine::cellcheck::centred_correction_db $gains]
+        puts [format "gm_cell gain correction: %.3f dB, Gm1a over Gm1b %.4f" \
+            $::correction [expr {pow(10, $::correction / 20)}]]
+    }
+    return $::correction
 }
 
 # Scale of the cell that holds the DR row at every locked corner
@@ -208,9 +223,9 @@ foreach end {low high} {
 # ------------------------------------------------------------------------------
 
 foreach corner [dict keys $corners] {
-    test gm_cell-$corner-trim "vtune at $corner brings Gm to its target within 0.5 %" -body {
+    test gm_cell-$corner-trim "vtune at $corner brings Gm to its target within 0.1 %" -body {
         set point [corner_trim $corner]
-        orpine::cellcheck::within [dict get $point gm_small_us] [dict get $point target_us] 0.005
+        orpine::cellcheck::within [dict get $point gm_small_us] [dict get $point target_us] 0.001
     } -result 1
 
     test gm_cell-$corner-tune-span "the vtune ends at $corner reach 10 % past the trim target" -body {
@@ -245,19 +260,22 @@ foreach corner [dict keys $corners] {
         verdict [orpine::measure::at_least $gain $gain_min_db] [format "gain %.2f dB" $gain]
     } -result ok
 
-    # The sizer makes Gm1a larger than Gm1b by the correction for the tt gain,
-    # so the passband error is what the corner's gain leaves of it.
-    test gm_cell-$corner-gain-corrected "the gain correction sized at tt holds the passband within 0.35 dB at $corner" -body {
+    # The sizer makes Gm1a larger than Gm1b by the correction centred on the
+    # corner gains, so the passband error is what the corner's gain leaves.
+    test gm_cell-$corner-gain-corrected "the centred gain correction holds the passband within 0.35 dB at $corner" -body {
         set error [orpine::cellcheck::corrected_gain_error_db \
-            [dict get [corner_trim $corner] gain_db] [dict get [corner_trim tt] gain_db]]
+            [dict get [corner_trim $corner] gain_db] [correction]]
         verdict [expr {abs($error) <= $gain_error_db}] [format "error %.3f dB" $error]
     } -result ok
 
+    # Gm1a carries the correction in its tail current, because in weak inversion
+    # Gm follows the current.
     test gm_cell-$corner-block "the block estimate at $corner holds DR 60.5 dB within 200 uA" -body {
         lassign [block] scale binding
         set point [corner_trim $corner]
-        set current [expr {$scale * (4 * [dict get $point i_cell_ua] + [dict get $point i_gen_ua])
-            + $pending_ua}]
+        set gm1a [expr {pow(10, [correction] / 20)}]
+        set current [expr {$scale * ((3 + $gm1a) * [dict get $point i_cell_ua]
+            + [dict get $point i_gen_ua]) + $pending_ua}]
         set dr [orpine::measure::dynamic_range_db $swing_rms \
             [expr {[dict get $point noise_rms] / sqrt($scale)}]]
         puts [format "gm_cell %s block: %.1f uA, DR %.2f dB" $corner $current $dr]

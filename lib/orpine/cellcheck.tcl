@@ -7,7 +7,7 @@ package provide orpine::cellcheck 1.0
 
 namespace eval ::orpine::cellcheck {
     namespace export relative_error within least_margin headroom_passes bisect \
-        passband_gain_db gain_correction corrected_gain_error_db
+        passband_gain_db centred_correction_db corrected_gain_error_db
 
     variable headroom_limit_mv 50.0
 }
@@ -84,17 +84,30 @@ proc ::orpine::cellcheck::passband_gain_db {cell_gain_db} {
     return [expr {-20.0 * log10(1.0 + $x + $x * $x)}]
 }
 
-# The input cell Gm1a is made larger than Gm1b by the factor below, which
-# brings the passband gain of cells with gain A back to 0 dB.
-proc ::orpine::cellcheck::gain_correction {cell_gain_db} {
-    return [expr {pow(10.0, -[passband_gain_db $cell_gain_db] / 20.0)}]
+# The input cell Gm1a is made larger than Gm1b by a correction in dB. The
+# centred correction puts the passband errors of the least and the greatest
+# cell gain of a list equally far from 0 dB.
+proc ::orpine::cellcheck::centred_correction_db {cell_gains_db} {
+    if {[llength $cell_gains_db] == 0} {
+        error "no cell gains given"
+    }
+    set least {}
+    set greatest {}
+    foreach gain $cell_gains_db {
+        set passband [passband_gain_db $gain]
+        if {$least eq "" || $passband < $least} {
+            set least $passband
+        }
+        if {$greatest eq "" || $passband > $greatest} {
+            set greatest $passband
+        }
+    }
+    return [expr {-($least + $greatest) / 2.0}]
 }
 
-# Passband gain error of cells of gain A when the correction was sized for
-# cells of gain A0.
-proc ::orpine::cellcheck::corrected_gain_error_db {cell_gain_db sized_gain_db} {
-    return [expr {[passband_gain_db $cell_gain_db]
-        + 20.0 * log10([gain_correction $sized_gain_db])}]
+proc ::orpine::cellcheck::corrected_gain_error_db {cell_gain_db correction_db} {
+    set correction_db [Number $correction_db correction]
+    return [expr {[passband_gain_db $cell_gain_db] + $correction_db}]
 }
 
 # ------------------------------------------------------------------------------

@@ -62,21 +62,21 @@ build/study/gm_cell_repair/results.txt and also holds sf_hot and fs_cold.
 
 | Candidate | Corner | Trim | Cell current (uA) | Secant at +-100 mV | HD3 at 200 mVpp (dBc) | Gain (dB) | xi at 1 MHz | Least margin (mV) | Block (uA) | Block DR (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| plain | tt | 16.9 uA | 18.0 | 0.846 | -27.4 | 27.78 | 1.62 | 163 | 108 | 62.1 |
-| plain | ss_hot | 31.9 uA | 32.3 | 0.944 | -36.6 | 26.44 | 1.77 | 122 | 173 | 60.9 |
-| plain | ff_cold | 10.1 uA | 11.2 | 0.702 | -20.8 | 28.51 | 1.54 | 176 | 78 | 63.1 |
-| triode | tt | 0.850 V | 20.2 | 0.968 | -41.6 | 26.42 | 2.18 | 162 | none | none |
+| plain | tt | 16.9 uA | 18.0 | 0.846 | -27.4 | 28.92 | 1.62 | 163 | 108 | 62.1 |
+| plain | ss_hot | 31.9 uA | 32.3 | 0.944 | -36.6 | 27.09 | 1.77 | 122 | 173 | 60.9 |
+| plain | ff_cold | 10.1 uA | 11.2 | 0.702 | -20.8 | 30.26 | 1.54 | 176 | 78 | 63.1 |
+| triode | tt | 0.850 V | 20.2 | 0.968 | -41.6 | 29.57 | 2.18 | 162 | none | none |
 | triode | ss_hot | not reached | | | | | | | | |
-| triode | ff_cold | 0.748 V | 20.5 | 0.974 | -43.6 | 26.45 | 2.98 | 187 | none | none |
-| rdeg_3 | tt | 30.1 uA | 32.1 | 0.895 | -30.9 | 28.67 | 1.61 | 165 | 121 | 62.1 |
-| rdeg_3 | ss_hot | 59.2 uA | 60.0 | 0.968 | -41.9 | 25.64 | 1.79 | 60 | 203 | 60.8 |
-| rdeg_3 | ff_cold | 17.0 uA | 19.1 | 0.758 | -22.9 | 29.65 | 1.51 | 177 | 83 | 63.1 |
-| rdeg_6 | tt | 30.1 uA | 32.1 | 0.920 | -33.5 | 28.50 | 1.76 | 165 | 140 | 62.1 |
-| rdeg_6 | ss_hot | 62.8 uA | 63.5 | 0.979 | -45.9 | 24.95 | 2.01 | 53 | 251 | 60.7 |
-| rdeg_6 | ff_cold | 16.3 uA | 18.4 | 0.790 | -24.2 | 29.44 | 1.62 | 176 | 92 | 63.2 |
-| rdeg_10 | tt | 30.1 uA | 32.1 | 0.944 | -36.6 | 28.26 | 1.97 | 165 | 171 | 62.2 |
-| rdeg_10 | ss_hot | 66.5 uA | 67.0 | 0.988 | -50.7 | 24.03 | 2.33 | 46 | 328 | 60.5 |
-| rdeg_10 | ff_cold | 15.6 uA | 17.6 | 0.826 | -26.0 | 29.16 | 1.76 | 175 | 106 | 63.3 |
+| triode | ff_cold | 0.748 V | 20.5 | 0.974 | -43.6 | 30.86 | 2.98 | 187 | none | none |
+| rdeg_3 | tt | 30.1 uA | 32.1 | 0.895 | -30.9 | 29.22 | 1.61 | 165 | 121 | 62.1 |
+| rdeg_3 | ss_hot | 59.2 uA | 60.0 | 0.968 | -41.9 | 25.87 | 1.79 | 60 | 203 | 60.8 |
+| rdeg_3 | ff_cold | 17.0 uA | 19.1 | 0.758 | -22.9 | 30.55 | 1.51 | 177 | 83 | 63.1 |
+| rdeg_6 | tt | 30.1 uA | 32.1 | 0.920 | -33.5 | 29.16 | 1.76 | 165 | 140 | 62.1 |
+| rdeg_6 | ss_hot | 62.8 uA | 63.5 | 0.979 | -45.9 | 25.18 | 2.01 | 53 | 251 | 60.7 |
+| rdeg_6 | ff_cold | 16.3 uA | 18.4 | 0.790 | -24.2 | 30.52 | 1.62 | 176 | 92 | 63.2 |
+| rdeg_10 | tt | 30.1 uA | 32.1 | 0.944 | -36.6 | 29.08 | 1.97 | 165 | 171 | 62.2 |
+| rdeg_10 | ss_hot | 66.5 uA | 67.0 | 0.988 | -50.7 | 24.27 | 2.33 | 46 | 328 | 60.5 |
+| rdeg_10 | ff_cold | 15.6 uA | 17.6 | 0.826 | -26.0 | 30.48 | 1.76 | 175 | 106 | 63.3 |
 
 The triode cell reaches no trim at ss_hot or sf_hot. With vtune at 1.0 V its
 Gm is 39.7 uS at ss_hot against the 50.8 uS needed, and at tt the highest
@@ -107,51 +107,59 @@ target (secant ratio 0.95 and HD3 of -40 dBc at 200 mVpp) stays listed as
 orpine:cell:gm_cell:linear_range with its best figures, which are those of
 section 4.
 
-The open-circuit gain of 26.2 dB to 28.8 dB stays below the 34 dB target,
+The open-circuit gain of 27.0 dB to 30.3 dB stays below the 34 dB target,
 because the pair's gds at VDS = VGS sets it, and the pair has no room for a
-cascode under the 0.7 V common mode. The passband gain row is held instead by a gain
-correction that the sizer predicts. The input cell Gm1a is made larger than
-Gm1b by 1 + 2/A + 4/A^2, taken from the tt gain (1.0881 for 27.76 dB), and the
-gain spread over the corners then leaves a passband error of -0.15 dB at
-sf_hot and +0.09 dB at fs_cold. The correction is the sizer's job and waits for
-it, so the row orpine:cell:gm_cell:output_gain is narrowed to it.
+cascode under the 0.7 V common mode. The passband gain row is held instead by
+a gain correction that the sizer predicts. The input cell Gm1a is made larger
+than Gm1b, and its passband gain 1/(1 + 2/A + 4/A^2) is corrected by 0.674 dB
+(a factor of 1.0807), centred between the least and the greatest gain of the
+locked corners. The gain spread then leaves -0.13 dB at sf_hot and +0.13 dB
+at fs_cold. Gm1a takes the correction as a larger tail current, because in
+weak inversion Gm follows the current. Finite gain also lowers the pole Q, to
+0.7071 sqrt(1 + 2/A + 4/A^2)/(1 + 3/A), so the sizer must pre-distort C1/C2
+by the same relation (gmc_biquad design review, section 4, finding 2). Both
+corrections are the sizer's job and wait for it, so the row
+orpine:cell:gm_cell:output_gain is narrowed to them.
 
 ## 4 Tuning generator
 
 tune_gen is a V-to-I stage. The NMOS xmv (4/2) takes vtune on its gate, and a
-long NMOS in triode (xmr, 1/12, gate at vdd) degenerates its source. The
+long NMOS in triode (xmr, 1/10, gate at vdd) degenerates its source. The
 current is mirrored 1:1 by xp1 and xp2 into the tail reference xnb (10/8),
 whose gate is nbias. A floor current of ibias/5 from xn1 flows in parallel
 with xmv. The triode degeneration replaces the planned resistor, because
 Magic writes rppd and rhigh without the EXTBlock layer that the kit's deck
 needs. Its resistance rises at ss_hot, which lowers the current there, and the
-slope was chosen with that margin.
+slope was chosen with that margin. The tail over xnb current ratio is 5 to 7
+over the corners against a W/L ratio of 8, and the trims below include it.
 
-At tt the floor gives a tail current of 8.24 uA at vtune = 0.2 V and a Gm of
-0.573 of the trim, below the 0.769 of the tune_low row. At ff_cold the floor
-gives 0.838 of the trim target, which lies between the target itself and the
+At tt the floor gives a tail current of 8.35 uA at vtune = 0.2 V and a Gm of
+0.582 of the trim, below the 0.769 of the tune_low row. At ff_cold the floor
+gives 0.843 of the trim target, which lies between the target itself and the
 0.707 that the trim would need with half of C2, as design review finding 3
-asks. A halved C2 therefore leaves f0 about 18 % high at ff_cold. The highest
-vtune gives a tail current of 74.7 uA and a Gm of 2.54 times the trim at tt,
-where xmv is 109 mV into triode and its current has saturated. The ceiling is
-least at ss_hot, at 1.159 of the target.
+asks. A halved C2 therefore leaves f0 about 19 % high at ff_cold, and a
+biquad run of the review gave 15 %. The floor scales with ibias, whose
+tolerance is not stated yet. The highest vtune gives a tail current of
+86.4 uA and a Gm of 2.78 times the trim at tt, where xmv is 122 mV into triode
+and its current has saturated. The ceiling is least at ss_hot, at 1.262 of
+the target.
 
 The trim points at every locked corner are listed below, from
 `tclsh tests/all.tcl gm_cell` (tests/gm_cell.test). The target is 80 uS times
-the cap_cmim corner. The span columns give the Gm that the ends of the vtune
-range reach, as a fraction of the target.
+the cap_cmim corner, reached within 0.1 %. The span columns give the Gm that
+the ends of the vtune range reach, as a fraction of the target.
 
 | Corner | Target (uS) | vtune (V) | Tail (uA) | tune_gen (uA) | Gm at 0.2 V | Gm at 1.0 V |
 |---|---|---|---|---|---|---|
-| tt | 80.0 | 0.341 | 17.74 | 6.32 | 0.576 | 2.550 |
-| ss_hot | 88.0 | 0.688 | 31.42 | 10.65 | 0.423 | 1.159 |
-| ff_cold | 72.0 | 0.234 | 10.95 | 3.89 | 0.838 | 4.913 |
-| sf_hot | 80.0 | 0.525 | 27.13 | 8.84 | 0.531 | 1.389 |
-| fs_cold | 80.0 | 0.288 | 12.66 | 4.86 | 0.628 | 4.151 |
+| tt | 80.0 | 0.326 | 17.62 | 6.28 | 0.582 | 2.783 |
+| ss_hot | 87.9 | 0.613 | 31.53 | 10.68 | 0.431 | 1.262 |
+| ff_cold | 72.0 | 0.231 | 10.93 | 3.89 | 0.843 | 5.366 |
+| sf_hot | 80.0 | 0.475 | 27.08 | 8.82 | 0.544 | 1.514 |
+| fs_cold | 80.0 | 0.283 | 12.74 | 4.89 | 0.630 | 4.533 |
 
 Every trim lies at least 10 % in Gm inside the ends of the vtune range. The
 least margins are at ff_cold near the floor (16 %) and at ss_hot near the
-ceiling (16 %).
+ceiling (26 %).
 
 ## 5 Benches
 
@@ -176,21 +184,25 @@ triode by design.
 
 | Figure | tt | ss_hot | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| Gm (uS) | 80.37 | 87.68 | 72.13 | 80.11 | 79.62 |
-| secant at +-100 mV | 0.845 | 0.943 | 0.699 | 0.935 | 0.722 |
-| HD3 at 200 mVpp (dBc) | -27.3 | -36.3 | -20.7 | -35.2 | -21.5 |
-| open-circuit gain (dB) | 27.76 | 26.42 | 28.46 | 26.24 | 28.77 |
+| Gm (uS) | 79.98 | 87.87 | 72.02 | 80.02 | 80.00 |
+| secant at +-100 mV | 0.844 | 0.943 | 0.699 | 0.935 | 0.723 |
+| HD3 at 200 mVpp (dBc) | -27.3 | -36.4 | -20.7 | -35.1 | -21.6 |
+| open-circuit gain (dB) | 28.92 | 27.10 | 30.27 | 27.02 | 30.32 |
+| passband error after the correction (dB) | +0.03 | -0.12 | +0.13 | -0.13 | +0.13 |
 | xi at 1 MHz | 1.62 | 1.77 | 1.54 | 1.76 | 1.54 |
-| least margin (mV) | 128 at xnb | 53 at xmv | 140 at xnb | 71 at xnb | 161 at xnb |
-| block current (uA) | 105.7 | 173.4 | 71.7 | 151.6 | 80.7 |
-| block DR (dB) | 62.14 | 60.85 | 63.03 | 60.50 | 63.42 |
+| least margin (mV) | 128 at xnb | 96 at xnb | 140 at xnb | 71 at xnb | 161 at xnb |
+| block current (uA) | 110.8 | 181.0 | 76.7 | 158.0 | 86.3 |
+| block DR (dB) | 62.12 | 60.86 | 63.03 | 60.50 | 63.44 |
 
-The block estimate scales the cell by 1.147, set by sf_hot, so C2 is
-6.6 pF, and it adds the generator's current at the same scale and 17 uA for
-the common-mode loops and the bias input. At tt the AC Gm agrees with a hand
-calculation from the operating point (half the side gm, with the output
-conductance and the node capacitance) within 1 %. At the tt vtune ends the
-cell devices keep at least 107 mV, and xmv is 109 mV into triode at 1.0 V.
+The block estimate scales the cell by 1.148, set by sf_hot, so C2 is 6.50 pF
+in total, parasitics included. It counts three cells and Gm1a with its 1.0807
+times larger tail, the generator's current at the same scale, and 21 uA for
+the two common-mode loops of 8 uA and the bias input. At tt the AC Gm agrees
+with a hand calculation from the operating point (half the side gm, with the
+output conductance and the node capacitance) within 1 %. At the tt vtune
+ends the cell devices keep at least 84 mV, and xmv is 122 mV into triode at
+1.0 V. The crossing ff, 125 C, 1.08 V is not in this table. There xnb keeps
+only 10 mV and the pair 50 mV (signoff/pending, orpine:study:crossings).
 
 ## 7 Layout
 
@@ -211,11 +223,12 @@ The signoff figures of both cells are listed below, from
 | Cell | DRC | LVS | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|
 | gm_cell | no violation | 14 devices, 8 ports | 1833.1 | 79.3 |
-| tune_gen | no violation | 11 devices, 5 ports | 1482.6 | 44.5 |
+| tune_gen | no violation | 11 devices, 5 ports | 1482.6 | 44.1 |
 
 ## 8 Open points
 
 The linear range is listed as orpine:cell:gm_cell:linear_range with the
-figures of section 6. The test cases of the secant ratio, HD3 and the 34 dB
+figures of section 6, and the gain and Q corrections as
+orpine:cell:gm_cell:output_gain. The test cases of the secant ratio, HD3 and the 34 dB
 gain at every corner and the headroom of xmv at the highest vtune stay in
 tests/known_misses.
