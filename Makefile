@@ -2,6 +2,7 @@
 # Makefile: build and test orpine-sizer
 # ------------------------------------------------------------------------------
 export PDK := ihp-sg13g2
+.SECONDEXPANSION:
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set)
 endif
@@ -12,10 +13,21 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_SOURCES := layout/lib.tcl
 CELLS          := gm_cell tune_gen
 CONFIGS        := gmc_biquad pierce_xo
+BLOCKS         := gmc_biquad pierce_xo
+SIZER          := bin/orpine-sizer
+SIZER_SOURCES  := $(SIZER) $(wildcard lib/orpine/*.tcl)
 
-.PHONY: all layout test unit signoff pending clean
+.PHONY: all layout reports test unit signoff pending clean
 
-all: layout
+all: reports layout
+
+# ------------------------------------------------------------------------------
+# Sizer
+# ------------------------------------------------------------------------------
+reports: $(foreach block,$(BLOCKS),build/$(block)/$(block)_report.md)
+
+build/%_report.md: spec/$$(notdir $$*).tcl $(SIZER_SOURCES)
+	tclsh $(SIZER) report $<
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -40,6 +52,7 @@ build/layout/%.gds: layout/%.tcl $(LAYOUT_SOURCES)
 test:
 	status=0; \
 	tclsh tests/all.tcl || status=1; \
+	$(MAKE) --no-print-directory reports || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

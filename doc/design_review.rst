@@ -11,16 +11,19 @@ gm_cell transconductors, two common-mode feedback amplifiers and floating
 cap_cmim arrays with C1 = 2 C2 (orpine-sizer architecture, section 1). Its
 figures are held against the rows of the specification.
 
-The project is at step 1 of the release plan (orpine-sizer architecture,
-section 8), with the gm_cell repair. gm_cell is the plain pair of the first
-cut, chosen by the cell study (gm_cell note, sections 2 and 3), and its tail
-is tuned by the new cell tune_gen. The ngspice tests of tests/gm_cell.test
-trim vtune at every locked corner until Gm equals 80 uS times the cap_cmim
-corner, and check Gm against half the device gm and a hand calculation, the
-headroom VDS >= VDSsat + 50 mV, the vtune range and the block estimate. These
-checks cover gm_cell and tune_gen only. The other tests and runs named below
-are not built yet, apart from the studies of the second review, and each row
-names the release step that builds them.
+The project is at step 2 of the release plan (orpine-sizer architecture,
+section 8). gm_cell is the plain pair of the first cut, chosen by the cell
+study (gm_cell note, sections 2 and 3), and its tail is tuned by the cell
+tune_gen. The ngspice tests of tests/gm_cell.test trim vtune at every locked
+corner until Gm equals 80 uS times the cap_cmim corner, and check Gm against
+half the device gm and a hand calculation, the headroom VDS >= VDSsat + 50 mV,
+the vtune range and the block estimate. The spec reader, the equation layer
+and the sizing report of step 2 are in place (orpine-sizer command line and
+spec file, sections 1 to 3), and their tests cover findings 6 and 8 of the
+first review and cases 2, 3 and 5 of the second as far as the report goes.
+The other tests and runs named below are not built yet, apart from the
+studies of the second review, and each row names the release step that
+builds them.
 
 2 First review
 ==============
@@ -94,9 +97,13 @@ orpine-sizer plan, section 2), each with the test or run that covers it.
      - medium
      - Size for sigma_out <= 5 mV / 3.81 = 1.31 mV and print the factor in the
        report.
-     - Report line of the factor, not built yet, step 4. Offset row at tt,
-       ss_hot and ff_cold, not built yet, step 5 on the schematic and step 6
-       on the extracted layout.
+     - The sizing report prints k = 3.806 for 30 samples at 95 % and
+       sigma_out <= 1.314 mV (tests report-biquad-k and
+       report-biquad-sigma_out). The factor comes from a numerical integral
+       over the chi distribution and agrees with 20000 fixed-seed draws
+       (test offset-factor-monte-carlo). Offset row at tt, ss_hot and
+       ff_cold, not built yet, step 5 on the schematic and step 6 on the
+       extracted layout.
    * - 7
      - At vcm = 0.6 V and ss_hot the trim doubles the tail current, pair VGS
        reaches 0.55 V to 0.65 V and tail VDSsat 0.15 V to 0.22 V, so tail and
@@ -118,9 +125,12 @@ orpine-sizer plan, section 2), each with the test or run that covers it.
      - Crossings run on the schematic before any row is dropped, the spec
        file's corners are a superset of the locked ones, and a crossing miss
        narrows the row orpine:study:crossings.
-     - Test that the locked corners are in the spec file, not built yet,
-       step 2. Crossing run recorded in doc/, not built yet, step 5 on the
-       schematic and step 10 on the extracted layout.
+     - Tests spec-locked-biquad and spec-locked-oscillator hold every locked
+       corner in the spec files unchanged, and spec-locked-dropped and
+       spec-locked-changed show that a dropped or changed corner is reported.
+       The spec files add the crossings ss_cold, ff_hot, ss_bcs and ff_wcs.
+       Crossing run recorded in doc/, not built yet, step 5 on the schematic
+       and step 10 on the extracted layout.
 
 3 Second review
 ===============
@@ -165,8 +175,12 @@ five cases hold, and the table below lists them in the form of section 2.
      - Size Gm1a = 10^(gain_db/20) Gm1b, which leaves the loop, f0 and Q
        unchanged, and compare every simulated figure with the requested value
        as well as with the prediction.
-     - Test with a spec of gain_db = 6 in tests/cases, not built yet, steps 2
-       and 4.
+     - The sizer takes Gm1a/Gm1b = 10^(gain_db/20) (test gain-ratio-hand,
+       1.995 for 6 dB, and gain-ratio-biquad through the ideal biquad). The
+       spec tests/cases/spec/gain_6db.tcl gives 1.995 in the report with C2
+       and Gm unchanged (tests report-gain-6db and sizer-report-gain-6db).
+       Comparison of the simulated gain with the requested one, not built
+       yet, step 4.
    * - 3
      - No output load is stated, yet after the trim 3 pF from each output to
        ground raises Q to 0.806 and 100 kohm across the outputs lowers it to
@@ -175,9 +189,15 @@ five cases hold, and the table below lists them in the form of section 2.
      - State the nominal load and its range in the port table and the
        datasheet, include the nominal load in C2 with the parasitics, and
        carry the load in every bench.
-     - Second review studies, section 2. Tune bench at both ends of the load
-       range, not built yet, step 5. Port table and datasheet, not built yet,
-       step 8.
+     - Second review studies, section 2. The spec file states the load
+       (0.5 pF nominal, 0 to 1 pF per side, at least 1 Mohm per side), the
+       report subtracts the nominal load from C2 and gives Q at both ends of
+       the range and at the least resistance (0.6926, 0.7213 and 0.7031 with
+       ideal cells, tests report-biquad-Q_at_C_load_min and the two after
+       it). The load relation agrees with an ngspice run of ideal cells
+       (tests biquad-loaded-ngspice-q and biquad-loaded-ngspice-unequal).
+       Tune bench at both ends of the load range, not built yet, step 5. Port
+       table and datasheet, not built yet, step 8.
    * - 4
      - The prediction check runs at tt only and covers neither the trimmed
        tail current, the tuning margins nor the headroom, and the NMOS tables
@@ -199,8 +219,11 @@ five cases hold, and the table below lists them in the form of section 2.
      - low
      - vcm = 0.7 V in the spec file, and the sizer, the benches and the
        datasheet take vcm from there.
-     - Test that the sized netlist and the benches carry the spec file's
-       vcm, not built yet, steps 2 and 5.
+     - spec/gmc_biquad.tcl sets vcm 0.7. The gm_cell tests and the cell
+       study read vcm, the corners and the bias current from the spec file,
+       and tests gm_cell-gm_cell_transfer-vcm, gm_cell-gm_cell_gm-vcm and
+       gm_cell-gm_cell_hd3-vcm show that each bench follows a change of it.
+       Test that the sized netlist carries it, not built yet, step 4.
 
 Two figures quoted in the cases are not borne out by the studies, although
 both cases hold:

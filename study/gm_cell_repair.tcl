@@ -13,6 +13,7 @@ package require orpine::ngspice
 package require orpine::cellcheck
 package require orpine::measure
 package require orpine::cellbench
+package require orpine::spec
 
 set runs [file join $root build study gm_cell_repair]
 
@@ -25,18 +26,16 @@ proc fail {message} {
 # Corners and block
 # ------------------------------------------------------------------------------
 
-set corners {
-    tt      {process tt temp 27  vdd 1.2  res typ cap typ}
-    ss_hot  {process ss temp 125 vdd 1.08 res wcs cap wcs}
-    ff_cold {process ff temp -40 vdd 1.32 res bcs cap bcs}
-    sf_hot  {process sf temp 125 vdd 1.08 res typ cap typ}
-    fs_cold {process fs temp -40 vdd 1.32 res typ cap typ}
-}
+set spec    [orpine::spec::load [file join $root spec gmc_biquad.tcl]]
+set locked  [orpine::spec::locked_corners [file join $root signoff gmc_biquad.limits.toml]]
+set corners [dict filter [orpine::spec::corners $spec] script {name corner} {
+    dict exists $locked $name
+}]
 
 # biquad of the plan: f0, full scale, DR row and its margin
-set f0           1.59e6
-set swing_rms    [expr {0.2 / (2 * sqrt(2))}]
-set dr_row_db    60.0
+set f0           [dict get $spec filter f0]
+set swing_rms    [expr {[dict get $spec filter swing_vpp] / (2 * sqrt(2))}]
+set dr_row_db    [dict get $spec filter dr_db]
 set dr_margin_db 0.5
 
 # Common-mode loops and the bias and tuning stage are not designed yet, so the
@@ -150,12 +149,12 @@ proc deck_text {candidate bench settings} {
 # Runs one bench and returns its figures; the run folder keeps the files that
 # the bench writes.
 proc simulate {candidate bench corner settings folder} {
-    global corners
+    global corners spec
 
     # the cell benches hold no capacitor of the kit, so the cap corner enters
     # only through the trim target
     set all [concat [dict remove [dict get $corners $corner] cap] \
-        [dict get $candidate fixed] $settings]
+        [list vcm [dict get $spec supply vcm]] [dict get $candidate fixed] $settings]
     set text [deck_text $candidate $bench $all]
     return [orpine::ngspice::run $text $folder -name $bench]
 }

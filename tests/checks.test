@@ -44,6 +44,15 @@ test gm-tolerance-not-number {a Gm that is not a number is an error} -body {
     orpine::cellcheck::within 8.1e+O1 80.0 0.10
 } -returnCodes error -match glob -result {*not a number*}
 
+# expr would read 080 as an octal error and 010 as 8
+test gm-tolerance-leading-zero {a Gm of 080 is read as 80 and passes} -body {
+    orpine::cellcheck::within 080 80.0 0.10
+} -result 1
+
+test gm-tolerance-hexadecimal {a hexadecimal Gm is an error} -body {
+    orpine::cellcheck::within 0x50 80.0 0.10
+} -returnCodes error -match glob -result {*not a number*}
+
 test gm-tolerance-nan {a NaN Gm is an error} -body {
     orpine::cellcheck::within nan 80.0 0.10
 } -returnCodes error -match glob -result {*not a number*}

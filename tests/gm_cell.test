@@ -11,6 +11,7 @@ package require orpine::cellcheck
 package require orpine::ngspice
 package require orpine::measure
 package require orpine::cellbench
+package require orpine::spec
 
 set benches [file join $root benches]
 set runs    [file join $root build tests gm_cell]
@@ -19,18 +20,19 @@ set runs    [file join $root build tests gm_cell]
 # Corners and targets
 # ------------------------------------------------------------------------------
 
-set corners {
-    tt      {process tt temp 27  vdd 1.2  res typ cap typ}
-    ss_hot  {process ss temp 125 vdd 1.08 res wcs cap wcs}
-    ff_cold {process ff temp -40 vdd 1.32 res bcs cap bcs}
-    sf_hot  {process sf temp 125 vdd 1.08 res typ cap typ}
-    fs_cold {process fs temp -40 vdd 1.32 res typ cap typ}
-}
+# The locked corners, with their settings and vcm taken from the spec file
+set spec    [orpine::spec::load [file join $root spec gmc_biquad.tcl]]
+set locked  [orpine::spec::locked_corners [file join $root signoff gmc_biquad.limits.toml]]
+set corners [dict filter [orpine::spec::corners $spec] script {name corner} {
+    dict exists $locked $name
+}]
+set vcm     [dict get $spec supply vcm]
+set ibias   [dict get $spec supply ibias]
 
 # Gm of the reference cell at tt; every corner is trimmed to it times the
 # cap_cmim corner, as the filter trims f0.
 set gm_target_us   80.0
-set vtune_range    {0.2 1.0}
+set vtune_range    [dict get $spec tuning vtune]
 set tune_margin    0.10
 set secant_min     0.95
 set hd3_max_db     -40.0
@@ -39,13 +41,13 @@ set gain_error_db  0.35
 set tune_low_max   0.769
 set tune_high_min  1.429
 
-# block estimate: DR row with its margin, supply row, and the currents of the
-# parts that are not drawn yet (two common-mode loops of 8 uA and the 5 uA
-# bias input)
-set swing_rms      [expr {0.2 / (2 * sqrt(2))}]
-set dr_db          60.5
-set supply_max_ua  200.0
-set pending_ua     21.0
+# block estimate: DR row with a 0.5 dB margin, supply row, and the currents of
+# the parts that are not drawn yet (two common-mode loops of 8 uA and the bias
+# input)
+set swing_rms      [expr {[dict get $spec filter swing_vpp] / (2 * sqrt(2))}]
+set dr_db          [expr {[dict get $spec filter dr_db] + 0.5}]
+set supply_max_ua  [expr {1e6 * [dict get $spec supply idd_max]}]
+set pending_ua     [expr {16.0 + 1e6 * [dict get $spec supply ibias]}]
 
 # Devices judged for headroom. xmr, the triode degeneration of the V-to-I
 # stage, works below VDSsat by design and is left out.
@@ -59,8 +61,9 @@ set devices {
 # ------------------------------------------------------------------------------
 
 proc simulate {corner vtune bench settings folder} {
-    global benches corners
-    set all [concat [dict remove [dict get $corners $corner] cap] [list vtune $vtune] $settings]
+    global benches corners vcm ibias
+    set all [concat [dict remove [dict get $corners $corner] cap] \
+        [list vtune $vtune vcm $vcm ibias $ibias] $settings]
     set text [orpine::ngspice::prepare [file join $benches $bench.sp] $all]
     return [orpine::ngspice::run $text $folder -name $bench]
 }
@@ -179,6 +182,26 @@ proc verdict {passes text} {
 # ------------------------------------------------------------------------------
 # Typical corner
 # ------------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------------
+# Spec values in the benches
+# ------------------------------------------------------------------------------
+
+test gm_cell-corners-from-spec {the cell is run at exactly the locked corners of the spec file} -body {
+    lsort [dict keys $corners]
+} -result [lsort [dict keys $locked]]
+
+foreach bench {gm_cell_transfer gm_cell_gm gm_cell_hd3} {
+    test gm_cell-$bench-vcm "$bench runs at the vcm of the spec file and follows a change" -body {
+        set deck [file join $benches $bench.sp]
+        set lines {}
+        foreach value [list $vcm 0.65] {
+            set text [orpine::ngspice::prepare $deck [list vcm $value]]
+            lappend lines [regexp -all -line -inline {^\.param\s+vcm\s*=.*$} $text]
+        }
+        set lines
+    } -result [list [list ".param vcm   = $vcm"] [list ".param vcm   = 0.65"]]
+}
 
 test gm_cell-tt-gm-half-device {Gm at the tt trim is half the gm of one pair side within 5 %} -body {
     set results [dict get [corner_trim tt] gm_results]

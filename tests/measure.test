@@ -313,6 +313,11 @@ test at-most-overflow {a value past the double range is an error} -body {
     orpine::measure::at_most 1e400 -40
 } -returnCodes error -result {value "1e400" is out of range}
 
+# expr would read 010 as octal 8, which is below 9
+test at-most-leading-zero {010 is read as ten, so it is not at most 9} -body {
+    orpine::measure::at_most 010 9
+} -result 0
+
 # ------------------------------------------------------------------------------
 # Worst corner
 # ------------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
+package require orpine::measure
 package provide orpine::cellcheck 1.0
 
 namespace eval ::orpine::cellcheck {
@@ -13,10 +14,7 @@ namespace eval ::orpine::cellcheck {
 }
 
 proc ::orpine::cellcheck::Number {value what} {
-    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-        error "$what \"$value\" is not a number"
-    }
-    return [expr {double($value)}]
+    return [::orpine::measure::Number $value $what]
 }
 
 # ------------------------------------------------------------------------------

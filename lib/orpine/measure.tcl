@@ -14,12 +14,13 @@ namespace eval ::orpine::measure {
 }
 
 # Plain decimal numbers only, because string is double also takes nan, inf
-# and hexadecimal integers.
+# and hexadecimal integers. The text is converted with scan, because expr
+# reads a leading 0 as octal.
 proc ::orpine::measure::Number {value what} {
     if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
         error "$what \"$value\" is not a number"
     }
-    set number [expr {double($value)}]
+    scan $value %g number
     if {abs($number) > 1.7976931348623157e308} {
         error "$what \"$value\" is out of range"
     }

@@ -16,9 +16,11 @@ The transconductor gm_cell and its tuning generator tune_gen are in place.
 Their netlists are hand-written in templates/, and layout/gm_cell.tcl and
 layout/tune_gen.tcl draw their layouts with the kit's device generators. The
 cell was chosen by the study in study/gm_cell_repair.tcl (gm_cell note in
-doc/gm_cell.md). The spec reader, the characterisation, the sizer and the
-biquad are not built yet. Everything that is not met or not built yet is
-listed in signoff/pending, which `make test` prints.
+doc/gm_cell.md). The command line bin/orpine-sizer checks a spec file and
+writes the sizing report of the steps that need no device tables (doc/sizer.md
+describes the command and the spec file). The characterisation, the sizing
+with device tables and the biquad are not built yet. Everything that is not
+met or not built yet is listed in signoff/pending, which `make test` prints.
 
 ## 2 Tools
 
@@ -50,8 +52,8 @@ Two commands do all the set-up on a fresh machine.
 
 | Command | Does |
 |---|---|
-| `make` | draws the gm_cell and tune_gen layouts into build/layout |
-| `make test` | runs the Tcl tests, builds every layout from source, runs `signoff run` on both configurations and prints signoff/pending |
+| `make` | writes the sizing reports of spec/gmc_biquad.tcl and spec/pierce_xo.tcl into build/NAME/NAME_report.md and draws the gm_cell and tune_gen layouts into build/layout |
+| `make test` | runs the Tcl tests, writes both reports, builds every layout from source, runs `signoff run` on both configurations and prints signoff/pending |
 
 `make test` fails when a test outside tests/known_misses fails or when a
 signoff run ends in SIGNOFF FAIL or SIGNOFF ERROR. CI calls .ci/run, which
@@ -63,6 +65,8 @@ The folders are listed below.
 
 | Path | Contents |
 |---|---|
+| bin/ | the command line orpine-sizer |
+| spec/ | spec files of gmc_biquad and pierce_xo |
 | templates/ | hand-written netlists of the cells |
 | layout/ | Magic Tcl drawing procedures and cell scripts |
 | benches/ | ngspice decks |
