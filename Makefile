@@ -2,7 +2,6 @@
 # Makefile: build and test orpine-sizer
 # ------------------------------------------------------------------------------
 export PDK := ihp-sg13g2
-.SECONDEXPANSION:
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set)
 endif
@@ -15,19 +14,31 @@ CELLS          := gm_cell tune_gen
 CONFIGS        := gmc_biquad pierce_xo
 BLOCKS         := gmc_biquad pierce_xo
 SIZER          := bin/orpine-sizer
-SIZER_SOURCES  := $(SIZER) $(wildcard lib/orpine/*.tcl)
 
-.PHONY: all layout reports test unit signoff pending clean
+.PHONY: all layout char char-mc reports test unit signoff pending clean
 
 all: reports layout
 
 # ------------------------------------------------------------------------------
 # Sizer
 # ------------------------------------------------------------------------------
-reports: $(foreach block,$(BLOCKS),build/$(block)/$(block)_report.md)
+# The characterisation reuses every table whose hash still matches, so these
+# targets always run and rebuild only what changed. CI uses 40 Monte Carlo
+# samples, char-mc the full 200.
+char:
+	for block in $(BLOCKS); do \
+		tclsh $(SIZER) --samples 40 characterise spec/$$block.tcl || exit 1; \
+	done
 
-build/%_report.md: spec/$$(notdir $$*).tcl $(SIZER_SOURCES)
-	tclsh $(SIZER) report $<
+char-mc:
+	for block in $(BLOCKS); do \
+		tclsh $(SIZER) --samples 200 characterise spec/$$block.tcl || exit 1; \
+	done
+
+reports: char
+	for block in $(BLOCKS); do \
+		tclsh $(SIZER) report spec/$$block.tcl || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -51,13 +62,14 @@ build/layout/%.gds: layout/%.tcl $(LAYOUT_SOURCES)
 # printed last, so that one CI log shows the whole state.
 test:
 	status=0; \
+	$(MAKE) --no-print-directory char || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory reports || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-unit:
+unit: char
 	tclsh tests/all.tcl
 
 signoff: layout

@@ -11,7 +11,7 @@ gm_cell transconductors, two common-mode feedback amplifiers and floating
 cap_cmim arrays with C1 = 2 C2 (orpine-sizer architecture, section 1). Its
 figures are held against the rows of the specification.
 
-The project is at step 2 of the release plan (orpine-sizer architecture,
+The project is at step 3 of the release plan (orpine-sizer architecture,
 section 8). gm_cell is the plain pair of the first cut, chosen by the cell
 study (gm_cell note, sections 2 and 3), and its tail is tuned by the cell
 tune_gen. The ngspice tests of tests/gm_cell.test trim vtune at every locked
@@ -21,9 +21,12 @@ the vtune range and the block estimate. The spec reader, the equation layer
 and the sizing report of step 2 are in place (orpine-sizer command line and
 spec file, sections 1 to 3), and their tests cover findings 6 and 8 of the
 first review and cases 2, 3 and 5 of the second as far as the report goes.
-The other tests and runs named below are not built yet, apart from the
-studies of the second review, and each row names the release step that
-builds them.
+The characterisation of step 3 builds gm/ID and noise tables, passives and
+mismatch coefficients from ngspice at every corner of the spec file
+(Characterisation note), and its tests cover findings 4 and 5 of the first
+review and the table part of case 4 of the second. The other tests and runs
+named below are not built yet, apart from the studies of the second review,
+and each row names the release step that builds them.
 
 2 First review
 ==============
@@ -79,9 +82,18 @@ orpine-sizer plan, section 2), each with the test or run that covers it.
      - medium
      - Characterisation measures one cap_cmim unit and squares of rppd and
        rhigh per corner, and runs .noise on the swept devices.
-     - Test that a corner change of cap_cmim moves the predicted span, not
-       built yet, step 3. Prediction check of the integrated noise, not built
-       yet, step 4.
+     - The passives deck measures cap_cmim per area and per perimeter, the
+       10 um unit and the sheets of rppd and rhigh at every corner; tests
+       nominal-* and ratio-* of tests/passives.test hold them against the
+       kit's parameters, and span-ss_hot and span-ff_cold show that the
+       cmim_unit ratio of the corner moves the Gm that the tuning must reach.
+       The sizing report lists the passives of every corner (test
+       report-markdown). The noise tables give gamma and the flicker corner
+       from .noise runs at every corner; gamma agrees with a hand calculation
+       from a separate .noise deck within 1.0 % (tests point-nmos and
+       point-pmos) and with fnto n / 2 in weak inversion (tests weak-nmos and
+       weak-pmos). Prediction check of the integrated noise, not built yet,
+       step 4.
    * - 5
      - At equal currents the current-factor term is 1.6 % of the offset
        variance at gm/ID = 10 against a 14 % scatter of the variance over
@@ -89,8 +101,14 @@ orpine-sizer plan, section 2), each with the test or run that covers it.
      - medium
      - Each sample also records the relative drain-current difference at
        VGS = 1.2 V and VDS = 50 mV.
-     - Test of the fitted A_beta against the kit's factuo, not built yet,
-       step 3.
+     - Each Monte Carlo sample records the drain-current difference at
+       VGS = 1.2 V and VDS = 50 mV (tests mismatch-run-linear-coupling and
+       mismatch-solve-hand). The fitted A_beta is held against sqrt(2)
+       factuo_mm of the kit (tests mismatch-kit-a_beta-nmos and
+       mismatch-kit-a_beta-pmos). Both lie above their intervals and are
+       listed misses, because the kit also draws W and L per device; with
+       those draws the expected sigma of every area lies inside its interval
+       (tests mismatch-kit-beta-geometry-*).
    * - 6
      - At sigma_out = 1.5 mV the mean +- 3 s of 30 samples passes 5 mV in
        29 % of draws, and in 61 % at 1.67 mV.
@@ -209,10 +227,13 @@ five cases hold, and the table below lists them in the form of section 2.
        crossing, and add VSB to the NMOS tables so that the pair is looked up
        at its source voltage.
      - Second review studies, section 3. Test gm_cell-ss_hot-headroom
-       measures the headroom of gm_cell itself at ss_hot. Table point at VSB = 0.4 V
-       against a direct operating point, not built yet, step 3. Prediction
-       check at every corner, not built yet, step 4, and at the crossings,
-       step 5.
+       measures the headroom of gm_cell itself at ss_hot. The NMOS gm/ID
+       tables carry VSB = 0, 0.2 and 0.4 V, and the check point at L 2.7 um,
+       VDS 0.3 V and VSB 0.4 V agrees with a single device in a deck of its
+       own within 0.08 % in ID, gm, gds and cgg at every corner (tests
+       char-check-*); a table whose VSB labels are swapped fails (test
+       check-vsb-swapped). Prediction check at every corner, not built yet,
+       step 4, and at the crossings, step 5.
    * - 5
      - The spec file example of the plan sets vcm to 0.6 V, while the port
        table and the headroom design use 0.7 V.

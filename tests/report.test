@@ -13,6 +13,7 @@ package require orpine::report
 set biquad     [orpine::spec::load [file join $root spec gmc_biquad.tcl]]
 set oscillator [orpine::spec::load [file join $root spec pierce_xo.tcl]]
 set gain_6db   [orpine::spec::load [file join $root tests cases spec gain_6db.tcl]]
+set char       [file join $root build char]
 
 # Figure name to value of every numeric row of a list of steps
 proc figures {steps} {
@@ -150,9 +151,13 @@ test report-missing-section {a spec without its load section fails} -body {
 } -returnCodes error -match glob -result {*load*}
 
 test report-markdown-sections {the markdown names the spec file, the version and every step} -body {
-    set text [orpine::report::markdown $biquad spec/gmc_biquad.tcl v-test]
+    set text [orpine::report::markdown $biquad spec/gmc_biquad.tcl v-test $char]
     list [regexp {from spec/gmc_biquad.tcl, tool version v-test} $text] \
-        [regexp -all -line {^## [0-9]+ } $text]
-} -result {1 8}
+        [regexp -all -line {^## [0-9]+ } $text] [regexp -all -line {^### 9\.[0-9]+ } $text]
+} -result {1 9 5}
+
+test report-markdown-no-tables {the markdown stops naming the table when a folder holds none} -body {
+    orpine::report::markdown $biquad spec/gmc_biquad.tcl v-test [file join $root build tests report no_tables]
+} -returnCodes error -match glob -result {*no_tables/tt/gmid_nmos.csv: table not found}
 
 cleanupTests

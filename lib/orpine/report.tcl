@@ -5,6 +5,11 @@
 package require Tcl 8.6
 package require orpine::spec
 package require orpine::equations
+package require orpine::char
+package require orpine::gmid
+package require orpine::noise
+package require orpine::passives
+package require orpine::mismatch
 package provide orpine::report 1.0
 
 namespace eval ::orpine::report {
@@ -30,6 +35,14 @@ namespace eval ::orpine::report {
         load       {gmc_biquad design review, section 3, case 3}
         pierce     {orpine-sizer architecture, section 1.4}
         tables     {orpine-sizer architecture, section 2.3}
+    }
+
+    # Devices of gm_cell at the gm/ID of its tt trim point (gm_cell note,
+    # section 4, tail 17.62 uA), rounded. VDS "supply" is VDD less vcm.
+    variable cell_devices {
+        pair {type nmos l 2.7e-6 gm_id 18 vds 0.3    vsb 0.4 cells {xa1 xa2 xb1 xb2}}
+        load {type pmos l 3e-6   gm_id 11 vds supply vsb 0   cells {xc1 xc2 xd1 xd2}}
+        tail {type nmos l 2e-6   gm_id 15 vds 0.4    vsb 0   cells {xt1 xt2}}
     }
 }
 
@@ -250,7 +263,145 @@ proc ::orpine::report::SpecRows {spec} {
     return $rows
 }
 
-proc ::orpine::report::markdown {spec path version} {
+# ------------------------------------------------------------------------------
+# Characterisation
+# ------------------------------------------------------------------------------
+
+# Drain voltage of a cell device at a corner
+proc ::orpine::report::DeviceVds {spec device corner} {
+    set vds [dict get $device vds]
+    if {$vds eq "supply"} {
+        set vdd [dict get [::orpine::spec::corners $spec] $corner vdd]
+        set vds [expr {$vdd - [dict get $spec supply vcm]}]
+    }
+    return $vds
+}
+
+# Operating point of one cell device at one corner: the gm/ID table values
+# at the chosen gm/ID, and gamma and the flicker corner from the noise table.
+# The noise table has no VSB axis, so noise is taken at VSB 0.
+proc ::orpine::report::DevicePoint {spec folder device corner} {
+    set type [dict get $device type]
+    set l    [dict get $device l]
+    set vds  [DeviceVds $spec $device $corner]
+    set gmid  [::orpine::char::load_table $spec $folder $corner gmid $type]
+    set noise [::orpine::char::load_table $spec $folder $corner noise $type]
+    set point [::orpine::gmid::lookup $gmid gm_id [dict get $device gm_id] $l $vds \
+        [dict get $device vsb]]
+    set excess [::orpine::noise::lookup $noise [dict get $device gm_id] [expr {$l * 1e6}] $vds]
+    dict set point gamma   [dict get $excess gamma]
+    dict set point fcorner [dict get $excess fcorner]
+    return $point
+}
+
+proc ::orpine::report::DeviceRows {spec folder device} {
+    set rows {}
+    foreach corner [dict keys [::orpine::spec::corners $spec]] {
+        set point [DevicePoint $spec $folder $device $corner]
+        lappend rows [list $corner \
+            [number [dict get $point vds] V] \
+            [number [dict get $point id_w] A/m] \
+            [number [dict get $point vgs] V] \
+            [number [dict get $point vth] V] \
+            [number [dict get $point vdsat] V] \
+            [format %.1f [expr {[dict get $point gm_id] / [dict get $point gds_id]}]] \
+            [number [dict get $point ft] Hz] \
+            [format %.3f [dict get $point gamma]] \
+            [number [dict get $point fcorner] Hz]]
+    }
+    return $rows
+}
+
+proc ::orpine::report::PassiveRows {spec folder} {
+    set rows {}
+    set corners [::orpine::spec::corners $spec]
+    set nominal [::orpine::char::load_table $spec $folder [lindex [dict keys $corners] 0] passives all]
+    foreach corner [dict keys $corners] {
+        set table [::orpine::char::load_table $spec $folder $corner passives all]
+        lappend rows [list $corner [dict get $corners $corner cap] [dict get $corners $corner res] \
+            [format %.4f [expr {[dict get $table cmim_area] * 1e3}]] \
+            [format %.2f [expr {[dict get $table cmim_perimeter] * 1e12}]] \
+            [number [dict get $table cmim_unit] F] \
+            [format %.4f [::orpine::passives::ratio $table $nominal cmim_unit]] \
+            [number [dict get $table rppd_sheet] ohm] \
+            [number [dict get $table rhigh_sheet] ohm]]
+    }
+    return $rows
+}
+
+proc ::orpine::report::MismatchRows {coefficients} {
+    set rows {}
+    dict for {type fit} $coefficients {
+        dict for {name point} [dict get $fit points] {
+            lappend rows [list $type [dict get $fit samples] \
+                [format "%.3f (%.3f to %.3f)" [expr {[dict get $fit a_vt] * 1e9}] \
+                    [expr {[dict get $fit a_vt_low] * 1e9}] [expr {[dict get $fit a_vt_high] * 1e9}]] \
+                [format "%.3f (%.3f to %.3f)" [expr {[dict get $fit a_beta] * 1e8}] \
+                    [expr {[dict get $fit a_beta_low] * 1e8}] [expr {[dict get $fit a_beta_high] * 1e8}]] \
+                [format "%g/%g" [expr {[dict get $point w] * 1e6}] [expr {[dict get $point l] * 1e6}]] \
+                [number [dict get $point sigma_vt] V] \
+                [format "%.3f %%" [expr {[dict get $point sigma_beta] * 100}]]]
+        }
+    }
+    return $rows
+}
+
+# Markdown of the characterisation in folder, numbered from section
+proc ::orpine::report::characterisation {spec folder section} {
+    variable cell_devices
+    set text "\n## $section Characterisation\n\n"
+    append text "The figures below were read from the tables in $folder, which\
+        orpine-sizer characterise built with ngspice for every corner of the spec file\
+        ([Source tables]).\n"
+
+    set header {Corner VDS ID/W VGS VTH VDSsat gm/gds fT gamma {Flicker corner}}
+    set number 0
+
+    # Only the filter has drawn cells so far. The oscillator core follows in
+    # step 9 of the release plan.
+    if {[::orpine::spec::kind $spec] ne "filter"} {
+        set devices {}
+        incr number
+        append text "\n### $section.$number Devices\n\n"
+        append text "No cell of [dict get $spec block] is drawn yet (step 9 of the release\
+            plan), so no device operating point is given here.\n"
+    } else {
+        set devices $cell_devices
+    }
+    dict for {name device} $devices {
+        incr number
+        set vsb [dict get $device vsb]
+        set vds [dict get $device vds]
+        set drain [expr {$vds eq "supply" ? "VDD less vcm" : [number $vds V]}]
+        append text "\n### $section.$number Device $name\n\n"
+        append text [format "The gm_cell %s devices (%s) are sg13_lv_%s of L %s, at gm/ID %g\
+            with VDS %s and VSB %s at every corner. Gamma and the flicker corner are read\
+            at VSB 0.\n\n" $name [join [dict get $device cells] {, }] [dict get $device type] \
+            [number [dict get $device l] m] [dict get $device gm_id] $drain [number $vsb V]]
+        append text [Table $header [DeviceRows $spec $folder $device]]
+    }
+
+    incr number
+    append text "\n### $section.$number Passives\n\n"
+    append text "The cap_cmim figures below come from three capacitor sizes and the unit\
+        of benches/cap_unit.sp, and the sheet resistances from four bars of each resistor.\
+        The unit ratio is taken against the first corner.\n\n"
+    append text [Table {Corner Capacitors Resistors {C per area (fF/um2)} {C per perimeter (aF/um)} \
+        {cap_cmim unit} {Unit ratio} {rppd sheet} {rhigh sheet}} [PassiveRows $spec $folder]]
+
+    incr number
+    set coefficients [::orpine::char::load_mismatch $folder]
+    append text "\n### $section.$number Mismatch\n\n"
+    append text "The Pelgrom coefficients below were fitted from a Monte Carlo of single\
+        pairs at tt, one ngspice run per sample with a fixed seed. A_VT is in mV um and\
+        A_beta in % um, each with its 95 % interval. Sigma is taken over the pair\
+        difference.\n\n"
+    append text [Table {Type Samples A_VT A_beta {Pair W/L (um)} {Sigma VT} {Sigma beta}} \
+        [MismatchRows $coefficients]]
+    return $text
+}
+
+proc ::orpine::report::markdown {spec path version folder} {
     set block [dict get $spec block]
     switch -- [::orpine::spec::kind $spec] {
         filter     {set steps [filter_steps $spec]}
@@ -288,5 +439,6 @@ proc ::orpine::report::markdown {spec path version} {
         }
         append text [Table {Figure Relation Inputs Value Source} $rows]
     }
+    append text [characterisation $spec $folder [incr number]]
     return $text
 }

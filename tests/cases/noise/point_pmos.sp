@@ -1,0 +1,44 @@
+drain current noise of one sg13_lv_pmos point
+* ------------------------------------------------------------------------------
+* point_pmos.sp: one bias point, operating point and noise
+* ------------------------------------------------------------------------------
+
+.param vgs  = 0.3
+.param vds  = 0.3
+.param lval = 2.7u
+
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+
+* ------------------------------------------------------------------------------
+* Device
+* ------------------------------------------------------------------------------
+
+* The sources are turned round, so vgs and vds are VSG and VSD.
+vgate  0      g      dc {vgs} ac 1
+vdrain 0      d      dc {vds}
+vsense d      dm     0
+xm     dm     g      0      0      sg13_lv_pmos w=10u l={lval} ng=1
+
+* drain current noise times 1 kohm
+hout   out    0      vsense 1k
+
+* ------------------------------------------------------------------------------
+* Analyses
+* ------------------------------------------------------------------------------
+
+.control
+op
+let gm_op = @n.xm.nsg13_lv_pmos[gm]
+let id_op = @n.xm.nsg13_lv_pmos[ids]
+print gm_op
+print id_op
+noise v(out) vgate dec 1 1e5 1e8
+setplot previous
+let point_frequency = frequency[2]
+let density = onoise_spectrum[2]
+print point_frequency
+print density
+.endc
+
+.end

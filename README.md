@@ -16,11 +16,13 @@ The transconductor gm_cell and its tuning generator tune_gen are in place.
 Their netlists are hand-written in templates/, and layout/gm_cell.tcl and
 layout/tune_gen.tcl draw their layouts with the kit's device generators. The
 cell was chosen by the study in study/gm_cell_repair.tcl (gm_cell note in
-doc/gm_cell.md). The command line bin/orpine-sizer checks a spec file and
-writes the sizing report of the steps that need no device tables (doc/sizer.md
-describes the command and the spec file). The characterisation, the sizing
-with device tables and the biquad are not built yet. Everything that is not
-met or not built yet is listed in signoff/pending, which `make test` prints.
+doc/gm_cell.md). The command line bin/orpine-sizer checks a spec file,
+characterises the kit's devices at every corner of it with ngspice (gm/ID and
+noise tables, passives and mismatch coefficients, doc/characterisation.md) and
+writes the sizing report of the steps that need no sizing with the tables
+(doc/sizer.md describes the command and the spec file). The sizing with device
+tables and the biquad are not built yet. Everything that is not met or not
+built yet is listed in signoff/pending, which `make test` prints.
 
 ## 2 Tools
 
@@ -48,12 +50,15 @@ Makefile sets it).
 
 ## 3 Commands
 
-Two commands do all the set-up on a fresh machine.
+Two commands do all the set-up on a fresh machine, and two more run parts of
+it.
 
 | Command | Does |
 |---|---|
-| `make` | writes the sizing reports of spec/gmc_biquad.tcl and spec/pierce_xo.tcl into build/NAME/NAME_report.md and draws the gm_cell and tune_gen layouts into build/layout |
-| `make test` | runs the Tcl tests, writes both reports, builds every layout from source, runs `signoff run` on both configurations and prints signoff/pending |
+| `make` | characterises the kit into build/char, writes the sizing reports of spec/gmc_biquad.tcl and spec/pierce_xo.tcl into build/NAME/NAME_report.md and draws the gm_cell and tune_gen layouts into build/layout |
+| `make test` | characterises the kit, runs the Tcl tests, writes both reports, builds every layout from source, runs `signoff run` on both configurations and prints signoff/pending |
+| `make char` | builds or reuses the characterisation tables of every corner, with 40 Monte Carlo samples of the mismatch fit |
+| `make char-mc` | the same with the full 200 Monte Carlo samples |
 
 `make test` fails when a test outside tests/known_misses fails or when a
 signoff run ends in SIGNOFF FAIL or SIGNOFF ERROR. CI calls .ci/run, which

@@ -8,17 +8,30 @@ block key. Every output is written to a temporary file and renamed, so a run
 that stops leaves the previous outputs intact, and nothing is written before
 the spec is accepted.
 
-The commands are listed below. The characterisation, sizing, netlist and
-verification stages will be added to the same command.
+The commands are listed below. The sizing, netlist and verification stages
+will be added to the same command.
 
 | Command | Writes |
 |---|---|
 | `bin/orpine-sizer check SPEC` | build/NAME/NAME_spec.tcl, the checked spec dict |
-| `bin/orpine-sizer report SPEC` | build/NAME/NAME_report.md, the sizing report |
+| `bin/orpine-sizer characterise SPEC` | build/char/CORNER/ for every corner of the spec (gm/ID and noise tables of sg13_lv_nmos and sg13_lv_pmos, passives) and build/char/mismatch.tcl; the characterisation note (doc/characterisation.md) describes them |
+| `bin/orpine-sizer report SPEC` | build/NAME/NAME_report.md, the sizing report with the characterisation section read from build/char |
 | `bin/orpine-sizer --help` | the usage text |
 
-The option `--build FOLDER` moves the outputs from build to FOLDER. Each stage
-prints one progress line on stderr. The exit status is 0 when the stage is
+The options are listed below.
+
+| Option | Effect |
+|---|---|
+| `--build FOLDER` | writes the outputs to FOLDER instead of build |
+| `--char FOLDER` | reads and writes the characterisation in FOLDER instead of char under the build folder |
+| `--jobs N` | runs at most N ngspice runs at once, one thread each; the core count by default |
+| `--samples N` | takes N Monte Carlo samples per mismatch point, at least 2; 200 by default, 40 in `make char` |
+
+characterise rebuilds a table only when the content hash in its header (kit
+files, deck and corner settings) differs from the one it would write now, and
+reuses it otherwise. report stops with a message naming the file when a table
+it needs is missing, garbled or of another corner. Each stage prints progress
+lines on stderr, characterise one per corner. The exit status is 0 when the stage is
 done, 1 when the spec is refused or a stage fails, and 2 on a usage error. A
 refused spec gives one line of the form `orpine-sizer: PATH: KEY: reason`,
 where KEY is the dotted key that was refused (for example `filter.f0`).

@@ -1,0 +1,241 @@
+# orpine-sizer: characterisation
+
+The sizer sizes only from what the kit's models say. `bin/orpine-sizer
+characterise SPEC` (and `make char`) runs ngspice at every corner of the spec
+file, crossings included, and writes the tables below. This note describes
+what is run, what is written, how each kind of figure was compared with a
+second simulation or a hand calculation, and what is not covered. It follows
+step 3 of the release plan (orpine-sizer architecture, section 2.3).
+
+The figures in this note come from three runs, all on 2026-12-24 on this
+machine (8 cores):
+
+- run C40: `make char`, 40 Monte Carlo samples, into build/char;
+- run C200: `bin/orpine-sizer --char build/char_mc --samples 200 characterise
+  spec/gmc_biquad.tcl`, the command of `make char-mc`, into build/char_mc;
+- run T: `tclsh tests/all.tcl` on the tables of run C40, whose tests print
+  the second-source figures.
+
+## 1 Outputs
+
+Each corner gets a folder build/char/CORNER with the files below. The
+mismatch coefficients hold for the tt models and go to build/char once.
+
+| File | Contents |
+|---|---|
+| gmid_nmos.csv, gmid_pmos.csv | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos |
+| noise_nmos.csv, noise_pmos.csv | gamma and flicker corner over L, VDS and VGS |
+| passives.tcl | cap_cmim per area, per perimeter and per unit, rppd and rhigh sheets, end resistances and width offsets |
+| build/char/mismatch.tcl | A_VT and A_beta of both types, with intervals and the sigma of every pair |
+
+Every table starts with a header that names its kind, corner and a content
+hash of the deck text, which holds the kit's model files as they are read,
+the corner settings and the sweep. characterise rebuilds a table whose hash
+differs and reuses it otherwise, so a changed kit file, deck or corner
+rebuilds exactly the tables it touches. The last line of every table counts
+its lines, so a truncated file fails the reader, as do a garbled line, a
+hash that does not match, a table of another corner and a missing corner
+(tests char-garbled, char-wrong-corner, char-missing-corner and the file-*
+tests of each table type). The runs share the cores: one ngspice thread per
+run, one run folder per worker, and `--jobs` sets the number of runs at once
+(the core count by default). Tables are built output and are not committed.
+
+## 2 gm/ID tables
+
+One deck per corner and device type loads cornerMOSlv once and sweeps inside
+one control block, with alterparam and reset per length.
+
+| Axis | Points |
+|---|---|
+| L | 0.13, 0.3, 0.5, 1, 2, 2.7, 3, 4, 6, 8 and 10 um |
+| VDS | 0.1, 0.2, 0.3, 0.45, 0.6 and 0.9 V |
+| VSB | 0, 0.2 and 0.4 V for sg13_lv_nmos; 0 for sg13_lv_pmos, whose well is tied to its source as in the cells |
+| VGS | from -0.3 V in 5 mV steps to VDD of the corner |
+
+The device is one finger of 10 um. The columns are ID/W, gm/ID, gds/ID,
+VDSsat, VTH, cgg/W and fT = gm / (2 pi cgg), from the PSP operating-point
+values. PSP's cgg is the intrinsic part only; the table adds the gate
+overlaps to source and drain (cgsol and cgdol), because that sum is what an
+ac run sees (section 2.1). Below threshold the kit's leakage takes over at
+some corners, so each table starts at the first VGS above which every slice
+has positive ID, gm and cgg and a rising ID; a table that would lose more
+than half of its points stops the run instead. The starts of run C40 are
+-0.175 V (tt nmos), -0.05 V (tt pmos), 0.035 V (ff_cold pmos) and -0.3 V
+(ff_hot nmos, whose gm/ID peak of 23.6 lies inside).
+
+The lookup interpolates in gm/ID, VGS or ID/W on the falling branch of each
+slice, then in L (in its logarithm), VDS and VSB, and refuses a point outside
+the table rather than extrapolating (tests lookup-* of tests/gmid.test, with a
+case just outside each edge of L, VDS, VSB and the key).
+
+### 2.1 Second source
+
+At every corner of the spec file each type is checked at one point against
+a single device in a deck of its own, whose terminals sit elsewhere (the
+source lifted to VSB, the pmos source at 1 V): ID and gm from its operating
+point, cgg from the gate current of an ac run at 1 MHz and gds from the drain
+current of an ac run at 1 kHz. The nmos point is the pair device, L 2.7 um,
+VDS 0.3 V, VSB 0.4 V, gm/ID 18; the pmos point is L 3 um, VDS 0.45 V, gm/ID
+10. The limit is 1 %. In run T every corner agrees within the figures below
+(tests char-check-CORNER-TYPE).
+
+| Figure | Least | Greatest |
+|---|---|---|
+| ID | +0.003 % | +0.079 % |
+| gm | +0.004 % | +0.081 % |
+| gds | +0.003 % | +0.079 % |
+| cgg | -0.031 % | +0.001 % |
+
+Before the overlaps were added, the ac check found the table's cgg 8.2 % low
+for the nmos and 4.4 % low for the pmos at tt. A central difference of the
+PSP ids over VDS +-1 mV lies 1.8 % below the ac gds of the sf_hot pmos at
+its point, so the ac conductance, which the cells see, is the second source
+for gds. Tests check-gds-doubled, check-gds-just-past, check-cgg-halved and
+check-cgg-just-past show that a column 2 % off fails, and check-vsb-swapped
+that a table with its VSB labels swapped fails. VTH and VDSsat are the PSP
+values and were not compared with a second source.
+
+### 2.2 Cell devices
+
+The pair device at gm/ID 18 (L 2.7 um, VDS 0.3 V, VSB 0.4 V), from the
+tables that tests/gmid.test builds in run T (tests pair-tt, pair-ss_hot and
+pair-ff_cold print it):
+
+| Corner | ID/W at gm/ID 18 | VGS | gm/ID at the tt density of 0.4 A/m |
+|---|---|---|---|
+| tt | 0.4109 A/m | 0.2960 V | 18.15 |
+| ss_hot | 0.1335 A/m | 0.2077 V | 13.49 |
+| ff_cold | 0.8263 A/m | 0.3264 V | 22.94 |
+
+The peak gm/ID at L 2.7 um and VDS 0.3 V is 31.80 for the nmos and 31.89 for
+the pmos at tt. The sizing report lists the pair, load and tail devices at
+every corner in its characterisation section.
+
+## 3 Noise tables
+
+One deck per corner and type runs .noise from 1 mHz to 100 GHz, five points
+a decade, at every point of the grid below, and takes the drain current
+noise as the output of a 1 ohm transresistance.
+
+| Axis | Points |
+|---|---|
+| L | 0.13, 0.5, 1, 2, 2.7, 3, 4, 8 and 10 um |
+| VDS | 0.1, 0.3, 0.6 and 0.9 V |
+| VGS | 20 points from 0.2 V below VTH (from an operating point at VGS 0.6 V) to VDD |
+
+The gate grid starts relative to VTH so that every curve starts near the
+gm/ID peak at every corner; a fixed start at 0.1 V left gm/ID 18 of the pair
+above the hot tables. The sweep reaches 100 GHz because a 0.13 um pmos at
+VSG 1.32 V and VSD 0.9 V (ff_cold) has its flicker corner at 706 MHz. The
+noise tables have no VSB axis, so the report reads gamma and the flicker
+corner of the pair at VSB 0.
+
+Each spectrum is fitted to S(f) = S_white + K / f^af. K and af come from the
+lowest frequency and the one a decade above, where the flicker part must
+reach a tenth of the white part. S_white is the least of S - K / f^af in the
+band from 10 kHz to 100 GHz where the flicker part is at most half of S, and
+the next such point must lie within 3 % (tests noise-fit-*). gamma =
+S_white / (4 k T gm) at the corner temperature; the deck's log must show
+every analysis at that temperature. The fit refuses a spectrum it cannot
+read, and a table fails as a whole.
+
+### 3.1 Second source
+
+| Check | nmos | pmos | Limit |
+|---|---|---|---|
+| gamma by hand from a separate .noise deck at 10 MHz, tt, L 2.7 um, VDS 0.3 V | 0.7490 by hand, 0.7414 by table (-1.0 %), VGS 0.3087 V | 1.3729 by hand, 1.3609 by table (-0.9 %), VGS 0.4242 V | 2 % |
+| gamma 0.2 V below VTH against fnto n / 2, n from the table's gm/ID | 0.5963 against 0.6087 (-2.0 %) | 1.1647 against 1.1230 (+3.7 %) | 5 % |
+
+Both from run T (tests noise-point-nmos, noise-point-pmos, noise-weak-nmos
+and noise-weak-pmos). fnto is read from every sg13g2_lv_*_psp card of the
+kit's parameter file: 1.0 for the nmos and 1.85 for the pmos, which is why
+the pmos gamma sits near 1.1 in weak inversion and near 1.4 at the load's
+gm/ID of 11. A gamma doubled or halved fails the hand comparison
+(noise-point-factor-two, noise-point-factor-half), and the nmos gamma against
+the pmos fnto fails the weak-inversion one (noise-weak-swapped). The flicker
+corner has no second source beyond the fit tests on synthetic spectra.
+
+## 4 Passives
+
+One small deck per corner measures three cap_cmim sizes and the 10 um unit of
+benches/cap_unit.sp, and two lengths at two widths of rppd and rhigh. The
+fits give C per area and per perimeter, and the sheet resistance, width
+offset and end resistance. From run C40:
+
+| Corner | Capacitors | Resistors | C per area | cap_cmim unit | Unit ratio to tt | rppd sheet | rhigh sheet |
+|---|---|---|---|---|---|---|---|
+| tt | typ | typ | 1.5000 fF/um2 | 151.6 fF | 1.0000 | 260.0 ohm | 1360 ohm |
+| ss_hot | wcs | wcs | 1.6506 fF/um2 | 166.7 fF | 1.0994 | 291.9 ohm | 1351 ohm |
+| ff_cold | bcs | bcs | 1.3497 fF/um2 | 136.6 fF | 0.9008 | 231.8 ohm | 1187 ohm |
+
+C per perimeter is 40.0 aF/um at every corner. The second source is the kit's
+own parameters: at tt the area, perimeter and unit capacitance, the sheets,
+end resistances and width offsets agree with the kit's values within
+0.001 %; the wcs and bcs ratios are 1.1 and 0.9 for cap_cmim area and rppd,
+1.25 and 0.75 for rhigh; and the temperature ratios follow the kit's tc1 and
+tc2 (tests nominal-*, ratio-* and temp-* of tests/passives.test). Tests
+span-ss_hot and span-ff_cold show that the unit ratio of the corner, 1.0994
+and 0.9008, scales the Gm that the tuning must reach (design review,
+finding 4). rhigh at ss_hot (wcs, 125 C) lies below tt, because its
+temperature coefficient outweighs the wcs factor.
+
+## 5 Mismatch
+
+A Monte Carlo of one NMOS pair and one PMOS pair, each at two areas and the
+current density of the gm_cell devices, runs one ngspice run per sample,
+because the kit draws mismatch once per run. Sample i runs with the fixed
+seed 1000 + i through `.option seed`. Each run diode-connects each device on
+its current source to record the gate-voltage difference at equal currents
+in saturation, then ties gate and drain to 1.2 V and 50 mV to record the
+relative drain-current difference (design review, finding 5). Both
+measurements of a device see the same draw. The pair figures are solved for
+the VT and beta terms, and A_VT and A_beta are fitted over both areas with
+chi-square 95 % intervals.
+
+| Point | W/L | Current |
+|---|---|---|
+| nmos_large, nmos_small | 11/2.7 um, 2.75/2.7 um | 4.4 uA, 1.1 uA |
+| pmos_large, pmos_small | 12/3 um, 3/3 um | 4.4 uA, 1.1 uA |
+
+| Type | Run | Samples | A_VT (mV um) | A_beta (% um) | Kit A_VT | Kit A_beta |
+|---|---|---|---|---|---|---|
+| nmos | C200 | 200 | 5.196 (4.859 to 5.584) | 0.943 (0.881 to 1.013) | 5.515 | 0.707 |
+| pmos | C200 | 200 | 3.205 (2.997 to 3.444) | 0.775 (0.725 to 0.833) | 3.111 | 0.467 |
+| nmos | C40 | 40 | 5.861 (5.068 to 6.950) | 0.993 (0.859 to 1.178) | 5.515 | 0.707 |
+| pmos | C40 | 40 | 2.907 (2.513 to 3.447) | 0.656 (0.568 to 0.778) | 3.111 | 0.467 |
+
+The kit values are read from sg13g2_moslv_mismatch.lib under $PDK_ROOT and
+taken as sqrt(2) times the per-device sigma at 1 um2. A_VT of both types
+lies inside the interval of both runs (tests mismatch-kit-a_vt-*). A_beta
+lies above the interval for both types, and tests mismatch-kit-a_beta-nmos
+and mismatch-kit-a_beta-pmos are listed misses: the kit also draws W and L
+per device, which add about as much to the current difference at these sizes
+as factuo does; with those draws the expected sigma of every area lies inside
+its interval (tests mismatch-kit-beta-geometry-*). At 40 samples the nmos
+kit A_beta lies inside the pmos interval, so a swap of the two A_beta values
+is not caught (listed miss mismatch-kit-swapped-beta). A Monte Carlo that
+returns fewer samples than asked fails (test mismatch-fit-fewer-than-asked).
+
+## 6 Run time
+
+Measured on 2026-12-24 with farm-bench, medians:
+
+| Case | Cores | Wall | CPU |
+|---|---|---|---|
+| cold, 40 samples, `--jobs 2`, a fresh folder each run (3 runs) | 2 (pinned) | 44.0 s | 87.2 s |
+| warm, every table reused (5 runs) | 2 (pinned) | 0.52 s | 0.52 s |
+| cold, `make char`, one run | 8 | 13.6 s | 92 s |
+| cold, 200 samples, one run (run C200) | 8 | 15.8 s | 110 s |
+
+In CI (2 cores) the characterisation costs about 44 s, and its tests (char,
+gmid, noise, mismatch and passives, which build their own tables of two or
+three corners) about 47 s more, measured one file at a time on cores 0 and 1.
+
+## 7 Not covered
+
+- VTH, VDSsat and the flicker corner have no second source (sections 2.1 and
+  3.1).
+- The noise tables have no VSB axis; the pair's gamma is read at VSB 0.
+- The mismatch coefficients are fitted at tt only and at the current density
+  of the gm_cell devices.
+- A_beta misses the kit value for both types (section 5).
