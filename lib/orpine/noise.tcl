@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
+package require orpine::measure
 package require orpine::ngspice
 package require orpine::tables
 package provide orpine::noise 1.0
@@ -49,17 +50,9 @@ namespace eval ::orpine::noise {
 # Checks
 # ------------------------------------------------------------------------------
 
-# Plain decimal numbers only, because string is double also takes nan, inf
-# and hexadecimal integers.
+# Plain decimal numbers only, as the measure layer reads them
 proc ::orpine::noise::Number {value what} {
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
-        error "$what \"$value\" is not a number"
-    }
-    scan $value %g number
-    if {abs($number) > 1.7976931348623157e308} {
-        error "$what \"$value\" is out of range"
-    }
-    return $number
+    return [::orpine::measure::Number $value $what]
 }
 
 proc ::orpine::noise::Positive {value what} {
