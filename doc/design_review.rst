@@ -232,7 +232,9 @@ five cases hold, and the table below lists them in the form of section 2.
        VDS 0.3 V and VSB 0.4 V agrees with a single device in a deck of its
        own within 0.08 % in ID, gm, gds and cgg at every corner (tests
        char-check-*); a table whose VSB labels are swapped fails (test
-       check-vsb-swapped). Prediction check at every corner, not built yet,
+       check-vsb-swapped), and the body-effect shift agrees with a linear
+       extrapolation within 3.6 % (test vth-elr-body). The noise tables
+       carry the same VSB axis, and the report reads the pair at VSB 0.4 V. Prediction check at every corner, not built yet,
        step 4, and at the crossings, step 5.
    * - 5
      - The spec file example of the plan sets vcm to 0.6 V, while the port

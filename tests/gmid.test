@@ -642,6 +642,102 @@ test physics-id-vsb {the nmos ID at VSB 0.4 V is below that at VSB 0 for the sam
 } -result 1
 
 # ------------------------------------------------------------------------------
+# Second source of VTH and VDSsat
+# ------------------------------------------------------------------------------
+
+# VTH by linear extrapolation at VDS 0.1 V from a deck of its own
+# (tests/cases/gmid/vth_elr.sp). The extrapolation takes in the mobility
+# fall-off above threshold, so at tt it lies 39 mV (nmos) and 14 mV (pmos)
+# above the PSP VTH; the limit is 50 mV, and the body-effect shift from VSB 0
+# to 0.4 V must agree within 10 %.
+proc elr {vsb} {
+    set text [orpine::ngspice::prepare [file join $::cases vth_elr.sp] \
+        [list process tt temp 27 vsb $vsb lval 2.7u]]
+    return [orpine::ngspice::run $text [file join $::runs elr_$vsb] \
+        -name vth_elr -expect {vth_nmos vth_pmos}]
+}
+
+proc within {label value target limit} {
+    if {abs($value - $target) > $limit} {
+        error [format "%s %.4f is %+.4f from %.4f, more than %g" $label $value \
+            [expr {$value - $target}] $target $limit]
+    }
+    return ok
+}
+
+proc table_vth {type vsb} {
+    dict get [orpine::gmid::lookup $::tables(tt,$type) vgs 0.5 2.7e-6 0.1 $vsb] vth
+}
+
+if {[info exists tables(tt,nmos)] && [info exists tables(tt,pmos)]} {
+    set elr_0  [elr 0]
+    set elr_04 [elr 0.4]
+}
+
+foreach {type vsb} {nmos 0 nmos 0.4 pmos 0} {
+    test vth-elr-$type-$vsb "the tt $type VTH at VSB $vsb V lies within 50 mV of the extrapolated VTH" -body {
+        set figures [expr {$vsb == 0 ? $elr_0 : $elr_04}]
+        set extrapolated [dict get $figures vth_$type]
+        set table [table_vth $type $vsb]
+        puts [format "gmid tt %s L 2.7 um, VDS 0.1 V, VSB %s V: VTH %.4f V table, %.4f V extrapolated" \
+            $type $vsb $table $extrapolated]
+        within "$type VTH" $table $extrapolated 0.05
+    } -result ok
+}
+
+test vth-elr-body {the VTH shift from VSB 0 to 0.4 V agrees with the extrapolated shift within 10 %} -body {
+    set table [expr {[table_vth nmos 0.4] - [table_vth nmos 0]}]
+    set extrapolated [expr {[dict get $elr_04 vth_nmos] - [dict get $elr_0 vth_nmos]}]
+    puts [format "gmid tt nmos VTH shift from VSB 0 to 0.4 V: %.4f V table, %.4f V extrapolated" \
+        $table $extrapolated]
+    within "VTH shift" $table $extrapolated [expr {0.1 * $extrapolated}]
+} -result ok
+
+test vth-elr-just-past {a table VTH 51 mV above the extrapolated one fails} -body {
+    within "nmos VTH" [expr {[dict get $elr_0 vth_nmos] + 0.051}] [dict get $elr_0 vth_nmos] 0.05
+} -returnCodes error -match glob -result {nmos VTH * is +0.0510 from *, more than 0.05}
+
+test vth-elr-doubled {a doubled table VTH fails} -body {
+    within "nmos VTH" [expr {2 * [table_vth nmos 0]}] [dict get $elr_0 vth_nmos] 0.05
+} -returnCodes error -match glob -result {nmos VTH * more than 0.05}
+
+test vth-elr-body-swapped {a VSB axis of the wrong sense fails the shift check} -body {
+    set table [expr {[table_vth nmos 0] - [table_vth nmos 0.4]}]
+    set extrapolated [expr {[dict get $elr_04 vth_nmos] - [dict get $elr_0 vth_nmos]}]
+    within "VTH shift" $table $extrapolated [expr {0.1 * $extrapolated}]
+} -returnCodes error -match glob -result {VTH shift -0.04* more than *}
+
+test vth-elr-no-figures {a deck that prints no VTH fails naming its folder} -body {
+    set text [orpine::ngspice::prepare [file join $::root tests cases noise no_figures.sp] {}]
+    orpine::ngspice::run $text [file join $runs elr_none] -name vth_elr -expect {vth_nmos vth_pmos}
+} -returnCodes error -match glob -result {ngspice printed no figures (in *elr_none)}
+
+# VDSsat against the square law, 2 / (gm/ID), at gm/ID 10 and 15, where the
+# loads and the tail sit. At tt, L 2.7 um and VDS 0.3 V the table lies 4 %
+# to 9 % off it (the square law holds in strong inversion only); the limit is
+# 15 %.
+foreach type {nmos pmos} {
+    foreach gm_id {10 15} {
+        test vdsat-hand-$type-$gm_id "the tt $type VDSsat at gm/ID $gm_id is 2 / (gm/ID) within 15 %" -body {
+            set vdsat [dict get [orpine::gmid::lookup $tables(tt,$type) gm_id $gm_id 2.7e-6 0.3 0] vdsat]
+            set hand [expr {2.0 / $gm_id}]
+            puts [format "gmid tt %s L 2.7 um, VDS 0.3 V, gm/ID %s: VDSsat %.4f V table, %.4f V by hand" \
+                $type $gm_id $vdsat $hand]
+            within "$type VDSsat" $vdsat $hand [expr {0.15 * $hand}]
+        } -result ok
+    }
+}
+
+test vdsat-hand-just-past {a VDSsat 16 % above 2 / (gm/ID) fails} -body {
+    within "nmos VDSsat" [expr {1.16 * 0.2}] 0.2 [expr {0.15 * 0.2}]
+} -returnCodes error -match glob -result {nmos VDSsat 0.2320 is +0.0320 from 0.2000, more than 0.03}
+
+test vdsat-hand-halved {a halved table VDSsat fails} -body {
+    set vdsat [dict get [orpine::gmid::lookup $tables(tt,nmos) gm_id 10 2.7e-6 0.3 0] vdsat]
+    within "nmos VDSsat" [expr {0.5 * $vdsat}] 0.2 [expr {0.15 * 0.2}]
+} -returnCodes error -match glob -result {nmos VDSsat * more than 0.03}
+
+# ------------------------------------------------------------------------------
 # Pair device of gm_cell
 # ------------------------------------------------------------------------------
 

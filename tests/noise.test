@@ -46,11 +46,11 @@ proc build {corner type} {
 }
 
 # The table row at one grid point, as a dict of its columns
-proc row {table l vds vgs} {
+proc row {table l vds vgs {vsb 0}} {
     set columns [dict get $table columns]
     foreach row [dict get $table rows] {
-        lassign $row row_l - row_vds row_vgs
-        if {$row_l == $l && $row_vds == $vds && abs($row_vgs - $vgs) < 1e-6} {
+        lassign $row row_l - row_vds row_vsb row_vgs
+        if {$row_l == $l && $row_vds == $vds && $row_vsb == $vsb && abs($row_vgs - $vgs) < 1e-6} {
             set point [dict create]
             foreach name $columns value $row {
                 dict set point $name $value
@@ -58,16 +58,16 @@ proc row {table l vds vgs} {
             return $point
         }
     }
-    error "[dict get $table path]: no row at L $l um, VDS $vds V, VGS $vgs V"
+    error "[dict get $table path]: no row at L $l um, VDS $vds V, VSB $vsb V, VGS $vgs V"
 }
 
-# The rows of one L and VDS, as dicts, in rising VGS
-proc curve {table l vds} {
+# The rows of one L, VDS and VSB, as dicts, in rising VGS
+proc curve {table l vds {vsb 0}} {
     set columns [dict get $table columns]
     set rows {}
-    foreach row [lsort -real -index 3 [dict get $table rows]] {
-        lassign $row row_l - row_vds
-        if {$row_l == $l && $row_vds == $vds} {
+    foreach row [lsort -real -index 4 [dict get $table rows]] {
+        lassign $row row_l - row_vds row_vsb
+        if {$row_l == $l && $row_vds == $vds && $row_vsb == $vsb} {
             set point [dict create]
             foreach name $columns value $row {
                 dict set point $name $value
@@ -76,7 +76,7 @@ proc curve {table l vds} {
         }
     }
     if {[llength $rows] == 0} {
-        error "[dict get $table path]: no rows at L $l um, VDS $vds V"
+        error "[dict get $table path]: no rows at L $l um, VDS $vds V, VSB $vsb V"
     }
     return $rows
 }
@@ -92,6 +92,15 @@ proc nearest {table l vds vgs} {
         }
     }
     return $found
+}
+
+# Runs the point deck of one type at VGS vgs and L 2.7 um, VDS 0.3 V, and
+# reads the density at 10 MHz and at fc.
+proc point_run {type vgs fc name} {
+    set text [orpine::ngspice::prepare [file join $::cases point_$type.sp] \
+        [list process tt temp 27 vgs $vgs vds 0.3 lval 2.7u fc [format %.6g $fc]]]
+    return [orpine::ngspice::run $text [file join $::runs $name] \
+        -name $name -expect {gm_op id_op point_frequency density corner_density}]
 }
 
 # Fails with both numbers when value is off target by more than tolerance
@@ -167,7 +176,7 @@ test noise-deck-corner-lines {the deck takes process, temp and vdd of the corner
         [llength [lsearch -all -regexp $lines {^\.lib\s+\S*cornerMOSlv\.lib\s+mos_ss$}]] \
         [lsearch -inline -regexp $lines {^\.temp}] \
         [lsearch -inline -regexp $lines {^\.param\s+vdd\M}]
-} -result {{drain current noise of sg13_lv_nmos over L, VDS and VGS} 1 {.temp 125} {.param vdd  = 1.08}}
+} -result {{drain current noise of sg13_lv_nmos over L, VSB, VDS and VGS} 1 {.temp 125} {.param vdd  = 1.08}}
 
 test noise-deck-bad-type {a type other than nmos or pmos is refused} -body {
     orpine::noise::deck [settings tt] cmos
@@ -201,16 +210,18 @@ foreach corner $corners {
             set ends {}
             foreach l $orpine::noise::lengths {
                 foreach vds $orpine::noise::drains {
-                    set points [curve $table $l $vds]
-                    set first [lindex $points 0]
-                    lappend starts [expr {abs([dict get $first vgs] + 0.2 - [dict get $first vth]) < 0.01}]
-                    lappend ends [expr {abs([dict get [lindex $points end] vgs] \
-                        - [dict get [settings $corner] vdd]) < 1e-5}]
+                    foreach vsb [dict get $orpine::noise::bulks $type] {
+                        set points [curve $table $l $vds $vsb]
+                        set first [lindex $points 0]
+                        lappend starts [expr {abs([dict get $first vgs] + 0.2 - [dict get $first vth]) < 0.01}]
+                        lappend ends [expr {abs([dict get [lindex $points end] vgs] \
+                            - [dict get [settings $corner] vdd]) < 1e-5}]
+                    }
                 }
             }
             list [dict get $table kind] [dict get $table type] [dict get $table corner] \
                 [llength [dict get $table rows]] [lsort -unique $starts] [lsort -unique $ends]
-        } -result [list noise_$type $type $corner 720 1 1]
+        } -result [list noise_$type $type $corner [dict get {nmos 3960 pmos 1320} $type] 1 1]
     }
     if {[info exists seconds($corner,nmos)] && [info exists seconds($corner,pmos)]} {
         puts [format "noise %s run: nmos %.2f s, pmos %.2f s" $corner \
@@ -234,7 +245,9 @@ test noise-build-hash {the table carries the hash of its deck} -body {
 # One moderate-inversion point per type at L 2.7 um, VDS 0.3 V, the table
 # row nearest VGS 0.3 V (nmos) or 0.45 V (pmos), run through decks of their
 # own. The density is read at 10 MHz, on the plateau above the flicker corner
-# of both points.
+# of both points. The same deck reads the density at the flicker corner of
+# the table row, where the flicker part equals the white part, so the power
+# density there must be twice the white one.
 set point_vgs [dict create]
 foreach {type vgs} {nmos 0.3 pmos 0.45} {
     if {[info exists tables(tt,$type)]} {
@@ -245,10 +258,9 @@ foreach {type vgs} {nmos 0.3 pmos 0.45} {
 foreach type {nmos pmos} {
     test noise-point-$type "$type gamma by hand at one point agrees with the table within 2 %" -body {
         set vgs [dict get $point_vgs $type]
-        set text [orpine::ngspice::prepare [file join $cases point_$type.sp] \
-            [list process tt temp 27 vgs $vgs vds 0.3 lval 2.7u]]
-        set figures [orpine::ngspice::run $text [file join $runs point_$type] \
-            -name point_$type -expect {gm_op id_op point_frequency density}]
+        set fcorner [dict get [row $tables(tt,$type) 2.7 0.3 $vgs] fcorner]
+        set figures [point_run $type $vgs $fcorner point_$type]
+        set ::point_figures($type) [list $fcorner $figures]
         dict with figures {}
 
         # The deck reads the drain current through 1 kohm.
@@ -262,6 +274,33 @@ foreach type {nmos pmos} {
         agree "$type table gamma" $table $hand 0.02
     } -result ok
 }
+
+# Power density at the table's flicker corner over the white power density
+proc corner_ratio {figures} {
+    expr {([dict get $figures corner_density] / [dict get $figures density]) ** 2}
+}
+
+foreach type {nmos pmos} {
+    test noise-corner-$type "$type density at the table's flicker corner is twice the white one within 5 %" -body {
+        lassign $point_figures($type) fcorner figures
+        set ratio [corner_ratio $figures]
+        puts [format "noise tt %s L 2.7 um, VDS 0.3 V: flicker corner %.5g Hz by table,\
+            power density there %.4f of the white one" $type $fcorner $ratio]
+        agree "$type power ratio at the flicker corner" $ratio 2.0 0.05
+    } -result ok
+}
+
+test noise-corner-doubled {at twice the table's flicker corner the ratio check fails} -body {
+    lassign $point_figures(nmos) fcorner
+    set figures [point_run nmos [dict get $point_vgs nmos] [expr {2.0 * $fcorner}] point_doubled]
+    agree "nmos power ratio at the flicker corner" [corner_ratio $figures] 2.0 0.05
+} -returnCodes error -match glob -result {nmos power ratio at the flicker corner * is -2*% from 2}
+
+test noise-corner-halved {at half the table's flicker corner the ratio check fails} -body {
+    lassign $point_figures(pmos) fcorner
+    set figures [point_run pmos [dict get $point_vgs pmos] [expr {0.5 * $fcorner}] point_halved]
+    agree "pmos power ratio at the flicker corner" [corner_ratio $figures] 2.0 0.05
+} -returnCodes error -match glob -result {pmos power ratio at the flicker corner * is +4*% from 2}
 
 test noise-point-factor-two {a gamma twice the hand value fails the comparison} -body {
     lassign $point_gamma(nmos) by_hand by_table
@@ -424,11 +463,14 @@ test noise-gamma-negative-gm {a negative gm fails} -body {
 # ------------------------------------------------------------------------------
 
 set edge_cases {
-    l-below    {15 0.129 0.3}  {L 0.129 um lies outside the table, 0.13 to 10* um}
-    l-above    {15 10.01 0.3}  {L 10.01 um lies outside the table, 0.13 to 10* um}
-    vds-below  {15 2.7 0.099}  {VDS 0.099 V lies outside the table, 0.1 to 0.9 V}
-    vds-above  {15 2.7 0.901}  {VDS 0.901 V lies outside the table, 0.1 to 0.9 V}
-    gm-id-bad  {15x 2.7 0.3}   {gm/ID "15x" is not a number}
+    l-below    {15 0.129 0.3}       {L 0.129 um lies outside the table, 0.13 to 10* um}
+    l-above    {15 10.01 0.3}       {L 10.01 um lies outside the table, 0.13 to 10* um}
+    vds-below  {15 2.7 0.099}       {VDS 0.099 V lies outside the table, 0.1 to 0.9 V}
+    vds-above  {15 2.7 0.901}       {VDS 0.901 V lies outside the table, 0.1 to 0.9 V}
+    vsb-below  {15 2.7 0.3 -0.001}  {VSB -0.001 V lies outside the table, 0* to 0.4 V}
+    vsb-above  {15 2.7 0.3 0.401}   {VSB 0.401 V lies outside the table, 0* to 0.4 V}
+    gm-id-bad  {15x 2.7 0.3}        {gm/ID "15x" is not a number}
+    vsb-bad    {15 2.7 0.3 0.4x}    {VSB "0.4x" is not a number}
 }
 foreach {name arguments message} $edge_cases {
     test noise-lookup-$name "lookup refuses $name" -body {
@@ -442,7 +484,7 @@ foreach type {nmos pmos} {
     test noise-lookup-above-peak-$type "$type gm/ID just above the peak fails" -body {
         set branch [orpine::noise::Branch $tables(tt,$type) 2.7 0.3]
         orpine::noise::lookup $tables(tt,$type) [expr {1.001 * [lindex $branch 0 0]}] 2.7 0.3
-    } -returnCodes error -match glob -result {gm/ID * lies outside the falling branch at L 2.7 um, VDS 0.3 V *}
+    } -returnCodes error -match glob -result {gm/ID * lies outside the falling branch at L 2.7 um, VDS 0.3 V, VSB 0 V *}
 
     test noise-lookup-at-peak-$type "$type gm/ID at the peak is found" -body {
         set branch [orpine::noise::Branch $tables(tt,$type) 2.7 0.3]
@@ -453,8 +495,18 @@ foreach type {nmos pmos} {
     test noise-lookup-below-end-$type "$type gm/ID just below the falling branch fails" -body {
         set branch [orpine::noise::Branch $tables(tt,$type) 2.7 0.3]
         orpine::noise::lookup $tables(tt,$type) [expr {0.999 * [lindex $branch end 0]}] 2.7 0.3
-    } -returnCodes error -match glob -result {gm/ID * lies outside the falling branch at L 2.7 um, VDS 0.3 V *}
+    } -returnCodes error -match glob -result {gm/ID * lies outside the falling branch at L 2.7 um, VDS 0.3 V, VSB 0 V *}
 }
+
+test noise-lookup-pmos-vsb {the pmos table has VSB 0 only and refuses 0.1 V} -body {
+    orpine::noise::lookup $tables(tt,pmos) 15 2.7 0.3 0.1
+} -returnCodes error -match glob -result {VSB 0.1 V lies outside the table, 0* to 0* V}
+
+test noise-lookup-vsb-gamma {the nmos gamma at gm/ID 18 falls from VSB 0 to 0.4 V, as n does} -body {
+    set gammas [lmap vsb {0 0.2 0.4} {dict get [orpine::noise::lookup $tables(tt,nmos) 18 2.7 0.3 $vsb] gamma}]
+    puts [format "noise tt nmos L 2.7 um, VDS 0.3 V, gm/ID 18: gamma %.4f, %.4f, %.4f at VSB 0, 0.2, 0.4 V" {*}$gammas]
+    expr {$gammas eq [lsort -real -decreasing -unique $gammas]}
+} -result 1
 
 test noise-lookup-peak-second {the pmos peak lies at the second VGS} -body {
     set branch [orpine::noise::Branch $tables(tt,pmos) 2.7 0.3]
@@ -478,7 +530,8 @@ if {[info exists tables(tt,nmos)]} {
 }
 set between_cases [list \
     l     {15 2.85 0.3} {15 2.7 0.3} {15 3 0.3} \
-    vds   {15 2.7 0.45} {15 2.7 0.3} {15 2.7 0.6} \
+    vds   {15 2.7 0.4} {15 2.7 0.3} {15 2.7 0.45} \
+    vsb   {15 2.7 0.3 0.1} {15 2.7 0.3 0} {15 2.7 0.3 0.2} \
     gm-id [list [expr {($high_gm_id + $low_gm_id) / 2}] 2.7 0.3] \
           [list $high_gm_id 2.7 0.3] [list $low_gm_id 2.7 0.3]]
 foreach {name middle low high} $between_cases {
@@ -547,11 +600,11 @@ test noise-valid-exact {a point between all grid values comes out of the hand in
 # ------------------------------------------------------------------------------
 
 set file_cases {
-    garbled_line.csv   {*garbled_line.csv: line 7 has 7 fields, needs 13}
+    garbled_line.csv   {*garbled_line.csv: line 7 has 8 fields, needs 14}
     no_end_line.csv    {*no_end_line.csv: truncated, no end line}
     end_count.csv      {*end_count.csv: truncated, 8 lines where the end line counts 17}
     other_kind.csv     {*other_kind.csv: holds a gmid_nmos table, not a noise table}
-    missing_column.csv {*missing_column.csv: line 3: columns are "l,w,vds,vgs,id_w,gm_id,vth,ft,*", expected *}
+    missing_column.csv {*missing_column.csv: line 3: columns are "l,w,vds,vsb,vgs,id_w,gm_id,vth,ft,*", expected *}
     nan_field.csv      {*nan_field.csv: line 9: gamma "nan" is not a number}
     not_a_number.csv   {*not_a_number.csv: line 12: fcorner "4000O" is not a number}
     no_such_table.csv  {*no_such_table.csv: table not found}
@@ -579,8 +632,9 @@ test noise-spectra-good {a file of two points of three frequencies is read} -bod
 set spectra_cases {
     spectra_empty.txt      {spectra file *spectra_empty.txt is empty}
     spectra_letter.txt     {line 5 of *spectra_letter.txt holds "x", not a number}
-    spectra_short_line.txt {line 2 of *spectra_short_line.txt has 9 fields, needs 10}
+    spectra_short_line.txt {line 2 of *spectra_short_line.txt has 10 fields, needs 11}
     spectra_moved.txt      {line 3 of *spectra_moved.txt changes the operating point inside a spectrum}
+    spectra_blank_line.txt {line 3 of *spectra_blank_line.txt is empty}
     spectra_other_grid.txt {point 1 of *spectra_other_grid.txt has another frequency grid than point 0}
     no_such_spectra.txt    {spectra file *no_such_spectra.txt not found}
 }

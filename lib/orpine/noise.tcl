@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
+package require orpine::gmid
 package require orpine::measure
 package require orpine::ngspice
 package require orpine::tables
@@ -15,16 +16,18 @@ namespace eval ::orpine::noise {
     variable boltzmann 1.380649e-23
     variable kelvin    273.15
 
-    # Table grid, lengths in um and voltages in V. Each curve of one L and VDS
-# runs gate_count points from gate_below under the VTH of an operating point
-# at VGS 0.6 V to vdd, so that it starts near the gm/ID peak at every corner
-# (a fixed start at 0.1 V left the peak outside the hot tables) while the
-# flicker part stays inside the sweep at the least current. The sweep reaches
-# 100 GHz because a 0.13 um pmos at VSG 1.32 V has its flicker corner near
-# 1 GHz.
+    # Table grid, lengths in um and voltages in V. L, VDS and VSB are the
+    # axes of the gm/ID tables, so that every slice of those has its noise.
+    # Each curve of one L, VSB and VDS runs gate_count points from gate_below
+    # under the VTH of an operating point at VGS 0.6 V to vdd, so that it
+    # starts near the gm/ID peak at every corner (a fixed start at 0.1 V left
+    # the peak outside the hot tables) while the flicker part stays inside
+    # the sweep at the least current. The sweep reaches 100 GHz because a
+    # 0.13 um pmos at VSG 1.32 V has its flicker corner near 1 GHz.
     variable width      10
-    variable lengths    {0.13 0.5 1 2 2.7 3 4 8 10}
-    variable drains     {0.1 0.3 0.6 0.9}
+    variable lengths    $::orpine::gmid::lengths_um
+    variable drains     $::orpine::gmid::drains
+    variable bulks      $::orpine::gmid::bulks
     variable gate_below 0.2
     variable gate_count 20
 
@@ -43,7 +46,7 @@ namespace eval ::orpine::noise {
 
     variable spectra_file noise_spectra.txt
     variable folder       [file dirname [file normalize [info script]]]
-    variable columns {l w vds vgs id_w gm_id vth vdsat ft white gamma af fcorner}
+    variable columns {l w vds vsb vgs id_w gm_id vth vdsat ft white gamma af fcorner}
 }
 
 # ------------------------------------------------------------------------------
@@ -80,9 +83,10 @@ proc ::orpine::noise::kind {type} {
 # ------------------------------------------------------------------------------
 
 # The PMOS sources are turned round, so that both decks sweep positive
-# VSG and VSD with the same control block.
+# VSG and VSD with the same control block. vb drives the bulk VSB below the
+# source; the pmos runs at VSB 0 only, with its well on the source.
 proc ::orpine::noise::Template {} {
-    return {drain current noise of @TYPE@ over L, VDS and VGS
+    return {drain current noise of @TYPE@ over L, VSB, VDS and VGS
 * ------------------------------------------------------------------------------
 * noise_@TYPE@.sp: drain current noise spectra of @TYPE@
 * ------------------------------------------------------------------------------
@@ -100,8 +104,9 @@ proc ::orpine::noise::Template {} {
 
 vg     @GATE@ dc 0.5 ac 1
 vd     @DRAIN@ dc 0.3
+vb     @BULK@ dc 0
 vmeas  d      dm     0
-xm     dm     g      0      0      @TYPE@ w=@WIDTH@u l={lval} ng=1
+xm     dm     g      0      b      @TYPE@ w=@WIDTH@u l={lval} ng=1
 
 * drain current noise as the voltage of a 1 ohm transresistance
 hsense out    0      vmeas  1
@@ -117,6 +122,8 @@ let points = 0
 foreach length @LENGTHS@
   alterparam lval={$length}u
   reset
+  foreach bulk_value @BULKS@
+  alter vb dc=$bulk_value
   foreach drain_value @DRAINS@
     alter vd dc=$drain_value
     alter vg dc=0.6
@@ -131,16 +138,18 @@ foreach length @LENGTHS@
       setplot previous
       let length_um = $length
       let drain = $drain_value
+      let bulk = $bulk_value
       let gate = $gate_value
       let ids = @n.xm.n@TYPE@[ids]
       let gm = @n.xm.n@TYPE@[gm]
       let vth = @n.xm.n@TYPE@[vth]
       let vdss = @n.xm.n@TYPE@[vdss]
       let cgg = @n.xm.n@TYPE@[cgg] + @n.xm.n@TYPE@[cgsol] + @n.xm.n@TYPE@[cgdol]
-      wrdata @FILE@ length_um drain gate ids gm vth vdss cgg onoise_spectrum
+      wrdata @FILE@ length_um drain bulk gate ids gm vth vdss cgg onoise_spectrum
       destroy all
       let points = points + 1
     end
+  end
   end
 end
 print points
@@ -154,6 +163,7 @@ proc ::orpine::noise::deck {settings type} {
     variable width
     variable lengths
     variable drains
+    variable bulks
     variable gate_below
     variable gate_count
     variable per_decade
@@ -192,12 +202,14 @@ proc ::orpine::noise::deck {settings type} {
         @TYPE@       sg13_lv_$type \
         @GATE@       $gate \
         @DRAIN@      $drain \
+        @BULK@       "0      b     " \
         @WIDTH@      $width \
         @GATE_BELOW@ $gate_below \
         @GATE_COUNT@ $gate_count \
         @GATE_STEPS@ [expr {$gate_count - 1}] \
         @LENGTHS@    $lengths \
         @DRAINS@     $drains \
+        @BULKS@      [dict get $bulks $type] \
         @PER_DECADE@ $per_decade \
         @SWEEP_LOW@  $sweep_low \
         @SWEEP_HIGH@ $sweep_high \
@@ -218,6 +230,7 @@ proc ::orpine::noise::run {settings type folder} {
     variable spectra_file
     variable lengths
     variable drains
+    variable bulks
     variable gate_count
 
     set text [deck $settings $type]
@@ -232,7 +245,8 @@ proc ::orpine::noise::run {settings type folder} {
     Temperature [file join $folder noise_$type.log] $temp
 
     set points [spectra $path]
-    set expected [expr {[llength $lengths] * [llength $drains] * $gate_count}]
+    set expected [expr {[llength $lengths] * [llength [dict get $bulks $type]] \
+        * [llength $drains] * $gate_count}]
     set printed [::orpine::ngspice::figure $figures points]
     if {[llength $points] != $expected || round($printed) != $expected} {
         error "$path holds [llength $points] points and the deck counted $printed,\
@@ -262,52 +276,62 @@ proc ::orpine::noise::Temperature {log temp} {
 # Spectra file
 # ------------------------------------------------------------------------------
 
-# Returns one dict per point: l vds vgs id gm vth vdss cgg frequencies
+# Returns one dict per point: l vds vsb vgs id gm vth vdss cgg frequencies
 # densities. A point starts where the frequency falls back.
 proc ::orpine::noise::spectra {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "spectra file $path not found"
     }
+    set names {l vds vsb vgs id gm vth vdss cgg}
+    set fields [expr {[llength $names] + 2}]
+    set last [expr {$fields - 1}]
+    set format [string repeat "%g " $fields]
+
+    # The file is read a line at a time, because a table of 4000 points holds
+    # about 280000 lines.
     set channel [open $path r]
-    set text [string trimright [::read $channel] \n]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "spectra file $path is empty"
-    }
-
-    # Only digits, signs, points, exponents and blanks may appear, so that
-    # every line is a plain Tcl list and no nan, inf or hexadecimal passes.
-    if {[regexp -indices {[^-+.0-9eE \t\n]} $text where]} {
-        set start [lindex $where 0]
-        set number [expr {[regexp -all {\n} [string range $text 0 $start]] + 1}]
-        error "line $number of $path holds \"[string index $text $start]\", not a number"
-    }
-    if {[regexp -indices {[eE][-+]?[0-9]{3}} $text where]} {
-        set start [lindex $where 0]
-        set number [expr {[regexp -all {\n} [string range $text 0 $start]] + 1}]
-        error "line $number of $path holds a number beyond 1e+-99"
-    }
-    set lines [split $text \n]
-    set format [string repeat "%g " 10]
-
-    set names {l vds vgs id gm vth vdss cgg}
     set points {}
     set point {}
     set frequencies {}
     set densities {}
     set number 0
-    foreach line $lines {
+    set blank 0
+    while {[gets $channel line] >= 0} {
         incr number
-        if {[llength $line] != 10} {
-            error "line $number of $path has [llength $line] fields, needs 10"
+        if {[string trim $line] eq ""} {
+            incr blank
+            continue
+        }
+        if {$blank > 0} {
+            close $channel
+            error "line [expr {$number - 1}] of $path is empty"
+        }
+
+        # Only digits, signs, points, exponents and blanks may appear, so
+        # that every line is a plain Tcl list and no nan, inf or hexadecimal
+        # passes.
+        if {[regexp -indices {[^-+.0-9eE \t]} $line where]} {
+            close $channel
+            error "line $number of $path holds \"[string index $line [lindex $where 0]]\",\
+                not a number"
+        }
+        if {[regexp {[eE][-+]?[0-9]{3}} $line]} {
+            close $channel
+            error "line $number of $path holds a number beyond 1e+-99"
+        }
+        if {[llength $line] != $fields} {
+            close $channel
+            error "line $number of $path has [llength $line] fields, needs $fields"
         }
         foreach field $line {
             if {![string is double -strict $field]} {
+                close $channel
                 error "line $number of $path: field \"$field\" is not a number"
             }
         }
-        lassign [scan $line $format] frequency
-        set operating [lrange $line 1 8]
+        set values [scan $line $format]
+        set frequency [lindex $values 0]
+        set operating [lrange $line 1 end-1]
 
         if {[llength $frequencies] == 0 || $frequency <= [lindex $frequencies end]} {
             if {[llength $frequencies] > 0} {
@@ -315,17 +339,22 @@ proc ::orpine::noise::spectra {path} {
                     [dict create frequencies $frequencies densities $densities]]
             }
             set point [dict create]
-            foreach name $names value [lrange [scan $line $format] 1 8] {
+            foreach name $names value [lrange $values 1 end-1] {
                 dict set point $name $value
             }
             set frequencies {}
             set densities {}
             set first $operating
         } elseif {$operating ne $first} {
+            close $channel
             error "line $number of $path changes the operating point inside a spectrum"
         }
         lappend frequencies $frequency
-        lappend densities [scan [lindex $line 9] %g]
+        lappend densities [lindex $values $last]
+    }
+    close $channel
+    if {[llength $frequencies] == 0} {
+        error "spectra file $path is empty"
     }
     lappend points [dict merge $point [dict create frequencies $frequencies densities $densities]]
 
@@ -505,7 +534,7 @@ proc ::orpine::noise::body {points temp} {
     set lines [list [join $columns ,]]
     foreach point $points {
         dict with point {}
-        set where [format "L %g um, VDS %g V, VGS %g V" $l $vds $vgs]
+        set where [format "L %g um, VDS %g V, VSB %g V, VGS %g V" $l $vds $vsb $vgs]
         set id [expr {abs($id)}]
         set gm [expr {abs($gm)}]
         if {$id <= 0.0 || $gm <= 0.0 || $cgg <= 0.0} {
@@ -516,7 +545,7 @@ proc ::orpine::noise::body {points temp} {
             error "$where: $result"
         }
         set white [dict get $result white]
-        set row [list $l $width $vds $vgs [expr {$id / $width}] [expr {$gm / $id}] \
+        set row [list $l $width $vds $vsb $vgs [expr {$id / $width}] [expr {$gm / $id}] \
             [expr {abs($vth)}] [expr {abs($vdss)}] $ft $white \
             [gamma $white $gm $temp] [dict get $result af] [dict get $result fcorner]]
         lappend lines [join [lmap value $row {format %.6g $value}] ,]
@@ -585,24 +614,26 @@ proc ::orpine::noise::read {path {type ""}} {
 # Lookup
 # ------------------------------------------------------------------------------
 
-# Rows of one L and VDS from the greatest gm/ID on, while gm/ID falls, as
-# {gm_id gamma log_fcorner vgs log_id_w}.
-proc ::orpine::noise::Branch {table l vds} {
+# Rows of one L, VDS and VSB from the greatest gm/ID on, while gm/ID falls,
+# as {gm_id gamma log_fcorner vgs log_id_w}.
+proc ::orpine::noise::Branch {table l vds {vsb 0}} {
     set columns [dict get $table columns]
-    foreach name {l vds vgs id_w gm_id gamma fcorner} {
+    foreach name {l vds vsb vgs id_w gm_id gamma fcorner} {
         set at($name) [lsearch -exact $columns $name]
     }
     set curve {}
     foreach row [dict get $table rows] {
-        if {[lindex $row $at(l)] == $l && [lindex $row $at(vds)] == $vds} {
+        if {[lindex $row $at(l)] == $l && [lindex $row $at(vds)] == $vds
+                && [lindex $row $at(vsb)] == $vsb} {
             lappend curve [list [lindex $row $at(vgs)] [lindex $row $at(gm_id)] \
                 [lindex $row $at(gamma)] [expr {log([lindex $row $at(fcorner)])}] \
                 [expr {log([lindex $row $at(id_w)])}]]
         }
     }
     set curve [lsort -real -index 0 $curve]
+    set where [format "L %g um, VDS %g V, VSB %g V" $l $vds $vsb]
     if {[llength $curve] < 2} {
-        error "[dict get $table path]: [llength $curve] rows at L $l um, VDS $vds V, needs 2"
+        error "[dict get $table path]: [llength $curve] rows at $where, needs 2"
     }
 
     set peak 0
@@ -624,16 +655,17 @@ proc ::orpine::noise::Branch {table l vds} {
     return $branch
 }
 
-proc ::orpine::noise::OnBranch {table l vds gm_id} {
-    set branch [Branch $table $l $vds]
+proc ::orpine::noise::OnBranch {table l vds vsb gm_id} {
+    set branch [Branch $table $l $vds $vsb]
+    set where [format "L %g um, VDS %g V, VSB %g V" $l $vds $vsb]
     if {[llength $branch] < 2} {
-        error "[dict get $table path]: gm/ID does not fall at L $l um, VDS $vds V"
+        error "[dict get $table path]: gm/ID does not fall at $where"
     }
     set greatest [lindex $branch 0 0]
     set least    [lindex $branch end 0]
     if {$gm_id > $greatest || $gm_id < $least} {
-        error [format "gm/ID %g lies outside the falling branch at L %g um, VDS %g V\
-            (%.4g to %.4g)" $gm_id $l $vds $least $greatest]
+        error [format "gm/ID %g lies outside the falling branch at %s (%.4g to %.4g)" \
+            $gm_id $where $least $greatest]
     }
     for {set index 1} {$index < [llength $branch]} {incr index} {
         if {[lindex $branch $index 0] <= $gm_id} {
@@ -672,34 +704,38 @@ proc ::orpine::noise::Bracket {values x what unit} {
 }
 
 # Returns a dict: gamma, fcorner (Hz), vgs (V) and id_w (A/um), interpolated
-# in gm/ID on the falling branch, then linearly in L and VDS. fcorner and
-# id_w are interpolated in their logarithms.
-proc ::orpine::noise::lookup {table gm_id l vds} {
+# in gm/ID on the falling branch, then linearly in L, VDS and VSB. fcorner
+# and id_w are interpolated in their logarithms.
+proc ::orpine::noise::lookup {table gm_id l vds {vsb 0}} {
     if {[catch {dict get $table rows} rows] || [catch {dict get $table columns} columns]} {
         error "not a noise table"
     }
     set gm_id [Positive $gm_id gm/ID]
     set l     [Positive $l L]
     set vds   [Positive $vds VDS]
+    set vsb   [Number $vsb VSB]
 
     set lengths [lmap row $rows {lindex $row [lsearch -exact $columns l]}]
     set drains  [lmap row $rows {lindex $row [lsearch -exact $columns vds]}]
+    set bulks   [lmap row $rows {lindex $row [lsearch -exact $columns vsb]}]
     lassign [Bracket $lengths $l L um] l0 l1 along_l
     lassign [Bracket $drains $vds VDS V] v0 v1 along_v
+    lassign [Bracket $bulks $vsb VSB V] b0 b1 along_b
 
-    set corners {}
-    foreach length [list $l0 $l1] {
-        foreach drain [list $v0 $v1] {
-            lappend corners [OnBranch $table $length $drain $gm_id]
-        }
-    }
-    lassign $corners a00 a01 a10 a11
+    # Interpolated in VSB first, then VDS, then L
     set result {}
-    foreach x00 $a00 x01 $a01 x10 $a10 x11 $a11 {
-        set low  [expr {$x00 + $along_v * ($x01 - $x00)}]
-        set high [expr {$x10 + $along_v * ($x11 - $x10)}]
-        lappend result [expr {$low + $along_l * ($high - $low)}]
+    foreach length [list $l0 $l1] {
+        set by_drain {}
+        foreach drain [list $v0 $v1] {
+            set low  [OnBranch $table $length $drain $b0 $gm_id]
+            set high [OnBranch $table $length $drain $b1 $gm_id]
+            lappend by_drain [lmap x $low y $high {expr {$x + $along_b * ($y - $x)}}]
+        }
+        lassign $by_drain low high
+        lappend result [lmap x $low y $high {expr {$x + $along_v * ($y - $x)}}]
     }
+    lassign $result low high
+    set result [lmap x $low y $high {expr {$x + $along_l * ($y - $x)}}]
     lassign $result gamma log_fcorner vgs log_id_w
     return [dict create gamma $gamma fcorner [expr {exp($log_fcorner)}] \
         vgs $vgs id_w [expr {exp($log_id_w)}]]

@@ -279,7 +279,6 @@ proc ::orpine::report::DeviceVds {spec device corner} {
 
 # Operating point of one cell device at one corner: the gm/ID table values
 # at the chosen gm/ID, and gamma and the flicker corner from the noise table.
-# The noise table has no VSB axis, so noise is taken at VSB 0.
 proc ::orpine::report::DevicePoint {spec folder device corner} {
     set type [dict get $device type]
     set l    [dict get $device l]
@@ -288,7 +287,8 @@ proc ::orpine::report::DevicePoint {spec folder device corner} {
     set noise [::orpine::char::load_table $spec $folder $corner noise $type]
     set point [::orpine::gmid::lookup $gmid gm_id [dict get $device gm_id] $l $vds \
         [dict get $device vsb]]
-    set excess [::orpine::noise::lookup $noise [dict get $device gm_id] [expr {$l * 1e6}] $vds]
+    set excess [::orpine::noise::lookup $noise [dict get $device gm_id] [expr {$l * 1e6}] $vds \
+        [dict get $device vsb]]
     dict set point gamma   [dict get $excess gamma]
     dict set point fcorner [dict get $excess fcorner]
     return $point
@@ -375,8 +375,7 @@ proc ::orpine::report::characterisation {spec folder section} {
         set drain [expr {$vds eq "supply" ? "VDD less vcm" : [number $vds V]}]
         append text "\n### $section.$number Device $name\n\n"
         append text [format "The gm_cell %s devices (%s) are sg13_lv_%s of L %s, at gm/ID %g\
-            with VDS %s and VSB %s at every corner. Gamma and the flicker corner are read\
-            at VSB 0.\n\n" $name [join [dict get $device cells] {, }] [dict get $device type] \
+            with VDS %s and VSB %s at every corner.\n\n" $name [join [dict get $device cells] {, }] [dict get $device type] \
             [number [dict get $device l] m] [dict get $device gm_id] $drain [number $vsb V]]
         append text [Table $header [DeviceRows $spec $folder $device]]
     }

@@ -6,6 +6,8 @@ drain current noise of one sg13_lv_pmos point
 .param vgs  = 0.3
 .param vds  = 0.3
 .param lval = 2.7u
+.param fc   = 1e4
+.csparam fc = {fc}
 
 .lib cornerMOSlv.lib mos_tt
 .temp 27
@@ -39,6 +41,14 @@ let point_frequency = frequency[2]
 let density = onoise_spectrum[2]
 print point_frequency
 print density
+
+* density at fc, the flicker corner that the table gives for this point
+* A one-point noise run makes only the spectrum plot, noise1 after destroy.
+destroy all
+noise v(out) vgate lin 1 $&fc $&fc
+setplot noise1
+let corner_density = onoise_spectrum
+print corner_density
 .endc
 
 .end

@@ -92,8 +92,26 @@ PSP ids over VDS +-1 mV lies 1.8 % below the ac gds of the sf_hot pmos at
 its point, so the ac conductance, which the cells see, is the second source
 for gds. Tests check-gds-doubled, check-gds-just-past, check-cgg-halved and
 check-cgg-just-past show that a column 2 % off fails, and check-vsb-swapped
-that a table with its VSB labels swapped fails. VTH and VDSsat are the PSP
-values and were not compared with a second source.
+that a table with its VSB labels swapped fails.
+
+VTH and VDSsat are the PSP values. VTH is compared with a linear
+extrapolation at the gm peak of an ID sweep at VDS 0.1 V in a deck of its
+own (tests/cases/gmid/vth_elr.sp), at tt and L 2.7 um; the extrapolation takes
+in the mobility fall-off above threshold, so the limit is 50 mV, and the
+body-effect shift must agree within 10 %. VDSsat is compared with the square
+law 2 / (gm/ID) at gm/ID 10 and 15, where the loads and the tail sit, within
+15 %. From run T (tests vth-elr-* and vdsat-hand-*):
+
+| Check | nmos | pmos |
+|---|---|---|
+| VTH at VSB 0, table and extrapolated | 0.1904 V, 0.2295 V | 0.3466 V, 0.3606 V |
+| VTH at VSB 0.4 V, table and extrapolated | 0.2313 V, 0.2720 V | |
+| VTH shift from VSB 0 to 0.4 V, table and extrapolated | 40.9 mV, 42.4 mV (-3.6 %) | |
+| VDSsat at gm/ID 10, table and 2 / (gm/ID) | 0.1916 V (-4.2 %) | 0.1848 V (-7.6 %) |
+| VDSsat at gm/ID 15, table and 2 / (gm/ID) | 0.1451 V (+8.8 %) | 0.1408 V (+5.6 %) |
+
+A doubled table VTH, a VSB axis of the wrong sense and a halved VDSsat each
+fail (tests vth-elr-doubled, vth-elr-body-swapped and vdsat-hand-halved).
 
 ### 2.2 Cell devices
 
@@ -115,20 +133,23 @@ every corner in its characterisation section.
 
 One deck per corner and type runs .noise from 1 mHz to 100 GHz, five points
 a decade, at every point of the grid below, and takes the drain current
-noise as the output of a 1 ohm transresistance.
+noise as the output of a 1 ohm transresistance. L, VDS and VSB are the axes
+of the gm/ID tables, so every slice of those has its noise; the nmos table
+holds 3960 points and the pmos table 1320.
 
 | Axis | Points |
 |---|---|
-| L | 0.13, 0.5, 1, 2, 2.7, 3, 4, 8 and 10 um |
-| VDS | 0.1, 0.3, 0.6 and 0.9 V |
+| L, VDS, VSB | as the gm/ID tables (section 2) |
 | VGS | 20 points from 0.2 V below VTH (from an operating point at VGS 0.6 V) to VDD |
 
 The gate grid starts relative to VTH so that every curve starts near the
 gm/ID peak at every corner; a fixed start at 0.1 V left gm/ID 18 of the pair
 above the hot tables. The sweep reaches 100 GHz because a 0.13 um pmos at
 VSG 1.32 V and VSD 0.9 V (ff_cold) has its flicker corner at 706 MHz. The
-noise tables have no VSB axis, so the report reads gamma and the flicker
-corner of the pair at VSB 0.
+lookup interpolates in gm/ID on the falling branch, then in VSB, VDS and L.
+At tt the pair's gamma at gm/ID 18 is 0.7115, 0.7070 and 0.7042 at VSB 0,
+0.2 and 0.4 V (test noise-lookup-vsb-gamma), and the report reads it at the
+pair's VSB of 0.4 V.
 
 Each spectrum is fitted to S(f) = S_white + K / f^af. K and af come from the
 lowest frequency and the one a decade above, where the flicker part must
@@ -152,8 +173,15 @@ kit's parameter file: 1.0 for the nmos and 1.85 for the pmos, which is why
 the pmos gamma sits near 1.1 in weak inversion and near 1.4 at the load's
 gm/ID of 11. A gamma doubled or halved fails the hand comparison
 (noise-point-factor-two, noise-point-factor-half), and the nmos gamma against
-the pmos fnto fails the weak-inversion one (noise-weak-swapped). The flicker
-corner has no second source beyond the fit tests on synthetic spectra.
+the pmos fnto fails the weak-inversion one (noise-weak-swapped).
+
+The flicker corner is checked with the same decks: at the table's flicker
+corner of the row the flicker part equals the white part, so the power
+density there must be twice the white power density at 10 MHz. In run T it
+is 1.9799 times for the nmos (corner 99.2 kHz) and 1.9826 times for the pmos
+(corner 23.2 kHz), against a limit of 5 % (tests noise-corner-nmos and
+noise-corner-pmos). The same deck at twice and at half the table's corner
+fails the check (noise-corner-doubled, noise-corner-halved).
 
 ## 4 Passives
 
@@ -222,20 +250,22 @@ Measured on 2026-12-24 with farm-bench, medians:
 
 | Case | Cores | Wall | CPU |
 |---|---|---|---|
-| cold, 40 samples, `--jobs 2`, a fresh folder each run (3 runs) | 2 (pinned) | 44.0 s | 87.2 s |
-| warm, every table reused (5 runs) | 2 (pinned) | 0.52 s | 0.52 s |
-| cold, `make char`, one run | 8 | 13.6 s | 92 s |
-| cold, 200 samples, one run (run C200) | 8 | 15.8 s | 110 s |
+| cold, 40 samples, `--jobs 2`, a fresh folder each run (3 runs) | 2 (pinned) | 85.9 s | 171 s |
+| warm, every table reused (5 runs) | 2 (pinned) | 0.63 s | 0.63 s |
+| cold, `make char` (run C40), one run | 8 | 30.2 s | 198 s |
+| cold, 200 samples (run C200), one run | 8 | 26.0 s | 189 s |
 
-In CI (2 cores) the characterisation costs about 44 s, and its tests (char,
-gmid, noise, mismatch and passives, which build their own tables of two or
-three corners) about 47 s more, measured one file at a time on cores 0 and 1.
+The nmos noise table takes about 11 s of one core per corner and is the
+longest single run. The largest process peaks at 89 MiB, because the spectra
+are read a line at a time. In CI (2 cores) the characterisation costs about
+86 s, and its tests (char, gmid, noise, mismatch and passives, which build
+their own tables of two or three corners) about 59 s more, measured one file
+at a time on cores 0 and 1.
 
 ## 7 Not covered
 
-- VTH, VDSsat and the flicker corner have no second source (sections 2.1 and
-  3.1).
-- The noise tables have no VSB axis; the pair's gamma is read at VSB 0.
+- VTH, VDSsat, gamma and the flicker corner are compared at tt only; ID,
+  gm, gds and cgg at every corner.
 - The mismatch coefficients are fitted at tt only and at the current density
   of the gm_cell devices.
 - A_beta misses the kit value for both types (section 5).
