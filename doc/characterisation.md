@@ -1,20 +1,21 @@
 # orpine-sizer: characterisation
 
-The sizer sizes only from what the kit's models say. `bin/orpine-sizer
-characterise SPEC` (and `make char`) runs ngspice at every corner of the spec
-file, crossings included, and writes the tables below. This note describes
-what is run, what is written, how each kind of figure was compared with a
-second simulation or a hand calculation, and what is not covered. It follows
-step 3 of the release plan (orpine-sizer architecture, section 2.3).
+The sizer takes every device figure from the kit's models.
+`bin/orpine-sizer characterise SPEC` (and `make char`) runs ngspice at every
+corner of the spec file, crossings included, and writes gm/ID and noise
+tables of sg13_lv_nmos and sg13_lv_pmos, the passives of each corner and the
+mismatch coefficients. Each kind of figure is compared once with a second
+simulation or a hand calculation. This is step 3 of the release plan
+(orpine-sizer architecture, section 2.3).
 
-The figures in this note come from three runs, all on 2026-12-24 on this
-machine (8 cores):
+The figures below come from three runs, all made on 2026-12-24 on a machine
+of 8 cores. They are listed in the table below.
 
-- run C40: `make char`, 40 Monte Carlo samples, into build/char;
-- run C200: `bin/orpine-sizer --char build/char_mc --samples 200 characterise
-  spec/gmc_biquad.tcl`, the command of `make char-mc`, into build/char_mc;
-- run T: `tclsh tests/all.tcl` on the tables of run C40, whose tests print
-  the second-source figures.
+| Run | Command | Output |
+|---|---|---|
+| C40 | `make char`, 40 Monte Carlo samples | build/char |
+| C200 | `bin/orpine-sizer --char build/char_mc --samples 200 characterise spec/gmc_biquad.tcl`, the command of `make char-mc` | build/char_mc |
+| T | `tclsh tests/all.tcl` on the tables of run C40, whose tests print the second-source figures | build/tests |
 
 ## 1 Outputs
 
@@ -49,22 +50,23 @@ one control block, with alterparam and reset per length.
 |---|---|
 | L | 0.13, 0.3, 0.5, 1, 2, 2.7, 3, 4, 6, 8 and 10 um |
 | VDS | 0.1, 0.2, 0.3, 0.45, 0.6 and 0.9 V |
-| VSB | 0, 0.2 and 0.4 V for sg13_lv_nmos; 0 for sg13_lv_pmos, whose well is tied to its source as in the cells |
+| VSB | 0, 0.2 and 0.4 V for sg13_lv_nmos, 0 for sg13_lv_pmos (well tied to its source, as in the cells) |
 | VGS | from -0.3 V in 5 mV steps to VDD of the corner |
 
 The device is one finger of 10 um. The columns are ID/W, gm/ID, gds/ID,
 VDSsat, VTH, cgg/W and fT = gm / (2 pi cgg), from the PSP operating-point
-values. PSP's cgg is the intrinsic part only; the table adds the gate
+values. PSP's cgg is the intrinsic part only, and the table adds the gate
 overlaps to source and drain (cgsol and cgdol), because that sum is what an
 ac run sees (section 2.1). Below threshold the kit's leakage takes over at
 some corners, so each table starts at the first VGS above which every slice
-has positive ID, gm and cgg and a rising ID; a table that would lose more
+has positive ID, gm and cgg and a rising ID. A table that would lose more
 than half of its points stops the run instead. The starts of run C40 are
 -0.175 V (tt nmos), -0.05 V (tt pmos), 0.035 V (ff_cold pmos) and -0.3 V
 (ff_hot nmos, whose gm/ID peak of 23.6 lies inside).
 
-The lookup interpolates in gm/ID, VGS or ID/W on the falling branch of each
-slice, then in L (in its logarithm), VDS and VSB, and refuses a point outside
+The lookup finds the point of each slice by VGS or ID/W along the sweep, or
+by gm/ID on the falling branch above the gm/ID peak. It then interpolates in
+L (in its logarithm), VDS and VSB, and refuses a point outside
 the table rather than extrapolating (tests lookup-* of tests/gmid.test, with a
 case just outside each edge of L, VDS, VSB and the key).
 
@@ -75,7 +77,7 @@ a single device in a deck of its own, whose terminals sit elsewhere (the
 source lifted to VSB, the pmos source at 1 V): ID and gm from its operating
 point, cgg from the gate current of an ac run at 1 MHz and gds from the drain
 current of an ac run at 1 kHz. The nmos point is the pair device, L 2.7 um,
-VDS 0.3 V, VSB 0.4 V, gm/ID 18; the pmos point is L 3 um, VDS 0.45 V, gm/ID
+VDS 0.3 V, VSB 0.4 V, gm/ID 18. The pmos point is L 3 um, VDS 0.45 V, gm/ID
 10. The limit is 1 %. In run T every corner agrees within the figures below
 (tests char-check-CORNER-TYPE).
 
@@ -96,7 +98,7 @@ that a table with its VSB labels swapped fails.
 
 VTH and VDSsat are the PSP values. VTH is compared with a linear
 extrapolation at the gm peak of an ID sweep at VDS 0.1 V in a deck of its
-own (tests/cases/gmid/vth_elr.sp), at tt and L 2.7 um; the extrapolation takes
+own (tests/cases/gmid/vth_elr.sp), at tt and L 2.7 um. The extrapolation takes
 in the mobility fall-off above threshold, so the limit is 50 mV, and the
 body-effect shift must agree within 10 %. VDSsat is compared with the square
 law 2 / (gm/ID) at gm/ID 10 and 15, where the loads and the tail sit, within
@@ -134,7 +136,7 @@ every corner in its characterisation section.
 One deck per corner and type runs .noise from 1 mHz to 100 GHz, five points
 a decade, at every point of the grid below, and takes the drain current
 noise as the output of a 1 ohm transresistance. L, VDS and VSB are the axes
-of the gm/ID tables, so every slice of those has its noise; the nmos table
+of the gm/ID tables, so every slice of those has its noise. The nmos table
 holds 3960 points and the pmos table 1320.
 
 | Axis | Points |
@@ -143,7 +145,7 @@ holds 3960 points and the pmos table 1320.
 | VGS | 20 points from 0.2 V below VTH (from an operating point at VGS 0.6 V) to VDD |
 
 The gate grid starts relative to VTH so that every curve starts near the
-gm/ID peak at every corner; a fixed start at 0.1 V left gm/ID 18 of the pair
+gm/ID peak at every corner. A fixed start at 0.1 V left gm/ID 18 of the pair
 above the hot tables. The sweep reaches 100 GHz because a 0.13 um pmos at
 VSG 1.32 V and VSD 0.9 V (ff_cold) has its flicker corner at 706 MHz. The
 lookup interpolates in gm/ID on the falling branch, then in VSB, VDS and L.
@@ -156,11 +158,14 @@ lowest frequency and the one a decade above, where the flicker part must
 reach a tenth of the white part. S_white is the least of S - K / f^af in the
 band from 10 kHz to 100 GHz where the flicker part is at most half of S, and
 the next such point must lie within 3 % (tests noise-fit-*). gamma =
-S_white / (4 k T gm) at the corner temperature; the deck's log must show
+S_white / (4 k T gm) at the corner temperature, and the deck's log must show
 every analysis at that temperature. The fit refuses a spectrum it cannot
 read, and a table fails as a whole.
 
 ### 3.1 Second source
+
+The gamma column is compared with a hand calculation at one point and with
+the weak-inversion limit, as listed below.
 
 | Check | nmos | pmos | Limit |
 |---|---|---|---|
@@ -199,8 +204,8 @@ offset and end resistance. From run C40:
 C per perimeter is 40.0 aF/um at every corner. The second source is the kit's
 own parameters: at tt the area, perimeter and unit capacitance, the sheets,
 end resistances and width offsets agree with the kit's values within
-0.001 %; the wcs and bcs ratios are 1.1 and 0.9 for cap_cmim area and rppd,
-1.25 and 0.75 for rhigh; and the temperature ratios follow the kit's tc1 and
+0.001 %. The wcs and bcs ratios are 1.1 and 0.9 for cap_cmim area and rppd
+and 1.25 and 0.75 for rhigh, and the temperature ratios follow the kit's tc1 and
 tc2 (tests nominal-*, ratio-* and temp-* of tests/passives.test). Tests
 span-ss_hot and span-ff_cold show that the unit ratio of the corner, 1.0994
 and 0.9008, scales the Gm that the tuning must reach (design review,
@@ -218,12 +223,15 @@ in saturation, then ties gate and drain to 1.2 V and 50 mV to record the
 relative drain-current difference (design review, finding 5). Both
 measurements of a device see the same draw. The pair figures are solved for
 the VT and beta terms, and A_VT and A_beta are fitted over both areas with
-chi-square 95 % intervals.
+chi-square 95 % intervals. The pairs are listed below.
 
 | Point | W/L | Current |
 |---|---|---|
 | nmos_large, nmos_small | 11/2.7 um, 2.75/2.7 um | 4.4 uA, 1.1 uA |
 | pmos_large, pmos_small | 12/3 um, 3/3 um | 4.4 uA, 1.1 uA |
+
+The fitted coefficients are given below with their 95 % intervals, next to
+the values implied by the kit.
 
 | Type | Run | Samples | A_VT (mV um) | A_beta (% um) | Kit A_VT | Kit A_beta |
 |---|---|---|---|---|---|---|
@@ -238,7 +246,7 @@ lies inside the interval of both runs (tests mismatch-kit-a_vt-*). A_beta
 lies above the interval for both types, and tests mismatch-kit-a_beta-nmos
 and mismatch-kit-a_beta-pmos are listed misses: the kit also draws W and L
 per device, which add about as much to the current difference at these sizes
-as factuo does; with those draws the expected sigma of every area lies inside
+as factuo does. With those draws the expected sigma of every area lies inside
 its interval (tests mismatch-kit-beta-geometry-*). At 40 samples the nmos
 kit A_beta lies inside the pmos interval, so a swap of the two A_beta values
 is not caught (listed miss mismatch-kit-swapped-beta). A Monte Carlo that
@@ -264,8 +272,8 @@ at a time on cores 0 and 1.
 
 ## 7 Not covered
 
-- VTH, VDSsat, gamma and the flicker corner are compared at tt only; ID,
-  gm, gds and cgg at every corner.
+- VTH, VDSsat, gamma and the flicker corner are compared at tt only, and
+  ID, gm, gds and cgg at every corner.
 - The mismatch coefficients are fitted at tt only and at the current density
   of the gm_cell devices.
 - A_beta misses the kit value for both types (section 5).
