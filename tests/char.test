@@ -81,6 +81,72 @@ test char-pool-builds-and-reuses {the pool builds the tables and a second plan r
         [dict get [orpine::char::load_table $spec $folder ss_hot passives all] cmim_area]
 } -match glob -result {3 {1 1 1} 0.0016*}
 
+test char-reuse-other-corner {a table of another corner with the same hash is built again} -body {
+    set folder [file join $runs other_corner]
+    file delete -force $folder
+    orpine::char::run_jobs [passive_jobs $folder {sf_hot}] 1
+    set source [orpine::char::table_path $folder sf_hot passives all]
+    set target [orpine::char::table_path $folder ff_hot passives all]
+    file mkdir [file dirname $target]
+    file copy $source $target
+
+    # The passives deck leaves out process and vdd, so both hashes agree.
+    list [expr {[orpine::char::table_hash $spec sf_hot passives all]
+            eq [orpine::char::table_hash $spec ff_hot passives all]}] \
+        [lmap job [passive_jobs $folder {sf_hot ff_hot}] {list [dict get $job corner] [dict get $job reused]}]
+} -result {1 {{sf_hot 1} {ff_hot 0}}}
+
+# The sources are read from a copy of lib/orpine, whose noise.tcl gains a
+# comment line.
+test char-hash-follows-source {the hash follows the package sources and not their folder} -body {
+    set copy [file join $runs source_copy]
+    file delete -force $copy
+    file copy [file join $root lib orpine] $copy
+    set before [orpine::char::table_hash $spec tt noise nmos]
+    set saved $orpine::char::folder
+    try {
+        set orpine::char::folder $copy
+        set same [orpine::char::table_hash $spec tt noise nmos]
+        set channel [open [file join $copy noise.tcl] a]
+        puts $channel "# edited"
+        close $channel
+        set edited [orpine::char::table_hash $spec tt noise nmos]
+        set gmid [orpine::char::table_hash $spec tt gmid nmos]
+    } finally {
+        set orpine::char::folder $saved
+    }
+    list [expr {$same eq $before}] [expr {$edited ne $before}] \
+        [expr {$gmid eq [orpine::char::table_hash $spec tt gmid nmos]}]
+} -result {1 1 1}
+
+test char-hash-required-source {an edit of gmid.tcl, which noise.tcl requires, moves the noise hash} -body {
+    set copy [file join $runs source_copy_gmid]
+    file delete -force $copy
+    file copy [file join $root lib orpine] $copy
+    set before [orpine::char::table_hash $spec tt noise nmos]
+    set saved $orpine::char::folder
+    try {
+        set orpine::char::folder $copy
+        set channel [open [file join $copy gmid.tcl] a]
+        puts $channel "# edited"
+        close $channel
+        set edited [orpine::char::table_hash $spec tt noise nmos]
+    } finally {
+        set orpine::char::folder $saved
+    }
+    expr {$edited ne $before}
+} -result 1
+
+test char-hash-missing-source {a missing package file stops the hash} -body {
+    set saved $orpine::char::folder
+    try {
+        set orpine::char::folder [file join $runs no_sources]
+        orpine::char::table_hash $spec tt noise nmos
+    } finally {
+        set orpine::char::folder $saved
+    }
+} -returnCodes error -match glob -result {package file *no_sources*noise.tcl not found}
+
 test char-pool-jobs-zero {a pool of zero jobs is refused} -body {
     orpine::char::run_jobs {} 0
 } -returnCodes error -result {jobs "0" is not a positive whole number}
@@ -136,6 +202,15 @@ test char-wrong-corner {a table of another corner under a corner's name stops th
         [Read [orpine::char::table_path $folder ss_hot passives all]]
     orpine::char::load_table $spec $other tt passives all
 } -returnCodes error -match glob -result {*swapped/tt/passives.tcl: holds corner ss_hot, not tt}
+
+test char-other-temperature {a passives table measured at another temperature stops the reader} -body {
+    set folder [file join $runs pool]
+    set text [Read [orpine::char::table_path $folder tt passives all]]
+    regsub -line {^temp\s+\S+} $text "temp             125" text
+    set other [file join $runs other_temp]
+    Write [orpine::char::table_path $other tt passives all] $text
+    orpine::char::load_table $spec $other tt passives all
+} -returnCodes error -match glob -result {*other_temp/tt/passives.tcl: measured at 125.0 C, the corner is at 27 C}
 
 test char-samples-too-few {characterise refuses fewer than two samples} -body {
     orpine::char::characterise $spec [file join $runs empty] 1 1

@@ -805,6 +805,18 @@ test leakage-half-kept {a cut that keeps exactly half of the sweep passes} -body
         [leak_slice {1e-12 1e-12 1e-15  2e-9 -1e-8 1e-15  4e-9 4e-8 1e-15  8e-9 8e-8 1e-15}]]
 } -result 2
 
+# Five points: a start at 2 keeps three, a start at 3 keeps two, fewer than
+# half, which integer halving of 5 would let pass.
+test leakage-odd-kept {a cut that keeps three of five points passes} -body {
+    orpine::gmid::LeakageEnd [list \
+        [leak_slice {1e-12 1e-12 1e-15  2e-9 -2e-8 1e-15  4e-9 4e-8 1e-15  8e-9 8e-8 1e-15  1.6e-8 1.6e-7 1e-15}]]
+} -result 2
+
+test leakage-odd-over-half {a cut that keeps two of five points fails} -body {
+    orpine::gmid::LeakageEnd [list \
+        [leak_slice {1e-12 1e-12 1e-15  2e-9 2e-8 1e-15  4e-9 -4e-8 1e-15  8e-9 8e-8 1e-15  1.6e-8 1.6e-7 1e-15}]]
+} -returnCodes error -match glob -result {leakage leads up to VGS * V, over half of the sweep}
+
 test leakage-over-half {a cut past half of the sweep fails} -body {
     orpine::gmid::LeakageEnd [list \
         [leak_slice {1e-12 1e-12 1e-15  2e-9 2e-8 1e-15  4e-9 -4e-8 1e-15  8e-9 8e-8 1e-15}]]

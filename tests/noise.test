@@ -576,6 +576,26 @@ foreach {name l peak vgs} $peak_cases {
     } -result [list $vgs 1]
 }
 
+test noise-valid-log-length {L 2.5 um lies log(2.5) / log(4) of the way from 1 um to 4 um} -body {
+    set table [orpine::noise::read [file join $cases valid_nmos.csv]]
+    set fraction [expr {log(2.5) / log(4.0)}]
+    set low  [dict get [orpine::noise::lookup $table 16 1 0.3] gamma]
+    set high [dict get [orpine::noise::lookup $table 16 4 0.3] gamma]
+    agree gamma [dict get [orpine::noise::lookup $table 16 2.5 0.3] gamma] \
+        [expr {$low + $fraction * ($high - $low)}] 1e-12
+} -result ok
+
+test noise-valid-edge-tolerance {a VSB 3e-10 V past the table's last value is taken as on it} -body {
+    set table $tables(tt,nmos)
+    expr {[dict get [orpine::noise::lookup $table 18 2.7 0.3 0.4000000003] gamma]
+        == [dict get [orpine::noise::lookup $table 18 2.7 0.3 0.4] gamma]}
+} -result 1
+
+test noise-valid-peak-tie {two equal greatest gm/ID points start the branch at the later one} -body {
+    set table [orpine::noise::read [file join $cases peak_tie.csv]]
+    format %.4f [dict get [orpine::noise::lookup $table 18 1 0.3] vgs]
+} -result 0.2538
+
 test noise-valid-rising {gm/ID 22 at L 4 um, also met below the peak, is taken above it} -body {
     set table [orpine::noise::read [file join $cases valid_nmos.csv]]
     format %.4f [dict get [orpine::noise::lookup $table 22 4 0.3] vgs]
@@ -583,10 +603,10 @@ test noise-valid-rising {gm/ID 22 at L 4 um, also met below the peak, is taken a
 
 test noise-valid-exact {a point between all grid values comes out of the hand interpolation} -body {
     set table [orpine::noise::read [file join $cases valid_nmos.csv]]
-    set point [orpine::noise::lookup $table 16 2.5 0.45]
+    set point [orpine::noise::lookup $table 16 2 0.45]
 
-    # gm/ID 16: halfway from 20 to 12 at L 1 um, ten twelfths from 26 to 14
-    # at L 4 um; L and VDS halfway
+    # gm/ID 16 lies halfway from 20 to 12 at L 1 um and ten twelfths from 26
+    # to 14 at L 4 um. L 2 um is halfway in log(L), and VDS halfway.
     set l1_gamma [expr {(0.75 + 0.85) / 2}]
     set l4_gamma [expr {((0.65 + 10.0 / 12 * 0.1) + (0.75 + 10.0 / 12 * 0.1)) / 2}]
     set l1_log [expr {(log(sqrt(4000 * 16000.0)) + log(sqrt(8000 * 32000.0))) / 2}]
@@ -608,6 +628,8 @@ set file_cases {
     nan_field.csv      {*nan_field.csv: line 9: gamma "nan" is not a number}
     not_a_number.csv   {*not_a_number.csv: line 12: fcorner "4000O" is not a number}
     no_such_table.csv  {*no_such_table.csv: table not found}
+    short_slice.csv    {*short_slice.csv: the curve at L 4 um, VDS 0.6 V, VSB 0* V holds 3 rows, the first holds 4}
+    missing_slice.csv  {*missing_slice.csv: no curve at L 4 um, VDS 0.6 V, VSB 0* V}
 }
 foreach {file message} $file_cases {
     test noise-file-[file rootname $file] "reading $file fails naming the file" -body {
@@ -663,11 +685,23 @@ test noise-run-deck-fails {a noise run whose deck fails names its folder} -body 
 } -returnCodes error -match glob -result {ngspice noise_nmos.sp exited with status 1 in *bad_deck}
 
 test noise-run-log-no-temperature {a log without an analysis temperature fails} -body {
-    orpine::noise::Temperature [file join $cases log_no_temp.txt] 27
+    orpine::ngspice::check_temperature [file join $cases log_no_temp.txt] 27
 } -returnCodes error -match glob -result {*log_no_temp.txt reports no analysis temperature}
 
 test noise-run-log-other-temperature {a log with an analysis at another temperature fails} -body {
-    orpine::noise::Temperature [file join $cases log_wrong_temp.txt] 27
+    orpine::ngspice::check_temperature [file join $cases log_wrong_temp.txt] 27
 } -returnCodes error -match glob -result {*log_wrong_temp.txt: analysis ran at 125.000000 C, the corner is at 27 C}
+
+test noise-run-log-just-past {a later analysis 2 uK off the corner fails} -body {
+    orpine::ngspice::check_temperature [file join $cases log_temp_just_past.txt] 27
+} -returnCodes error -match glob -result {*log_temp_just_past.txt: analysis ran at 27.000002 C, the corner is at 27 C}
+
+test noise-run-log-right {a log of every analysis at the corner passes} -body {
+    orpine::ngspice::check_temperature [file join $cases log_temp_right.txt] 27
+} -result {}
+
+test noise-run-log-missing {a missing log fails} -body {
+    orpine::ngspice::check_temperature [file join $cases no_such_log.txt] 27
+} -returnCodes error -match glob -result {ngspice log *no_such_log.txt not found}
 
 cleanupTests

@@ -392,6 +392,7 @@ foreach {name pattern} {
     unit_no_l      {*unit_no_l.sp: cap_cmim instance has no l}
     unit_bad_value {*unit_bad_value.sp: cap_cmim w "10x" is not a SPICE value}
     unit_zero      {*unit_zero.sp: cap_cmim w 0.0 is not positive}
+    unit_multiplier {*unit_multiplier.sp: cap_cmim parameter m is not taken into the unit, only w and l are}
     unit_missing   {*unit_missing.sp: cap_cmim unit bench not found}
 } {
     test unit-size-[string map {_ -} $name] "$name.sp fails naming the file" -body {
@@ -462,6 +463,9 @@ foreach {name pattern} {
     repeated_key     {*repeated_key.tcl: line 12 repeats key rppd_sheet}
     unknown_key      {*unknown_key.tcl: line 12 holds unknown key "rppd_length"}
     wrong_kind       {*wrong_kind.tcl: holds a gmid_nmos table, not passives}
+    negative_area    {*negative_area.tcl: line 4: cmim_area -0.0015 is not positive}
+    zero_sheet       {*zero_sheet.tcl: line 9: rppd_sheet 0 is not positive}
+    negative_width   {*negative_width.tcl: line 16: rhigh_width -1e-06 is not positive}
     no_such_file     {*no_such_file.tcl: table not found}
 } {
     test read-[string map {_ -} $name] "$name.tcl fails naming the file" -body {

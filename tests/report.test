@@ -156,6 +156,32 @@ test report-markdown-sections {the markdown names the spec file, the version and
         [regexp -all -line {^## [0-9]+ } $text] [regexp -all -line {^### 9\.[0-9]+ } $text]
 } -result {1 9 5}
 
+# The unit ratio column of the passives, as {corner ratio} pairs
+proc unit_ratios {text} {
+    set pairs {}
+    foreach {line corner ratio} [regexp -all -inline -line \
+            {^\| (\w+) \| (?:typ|wcs|bcs) \| (?:typ|wcs|bcs) \| [^|]+\| [^|]+\| [^|]+\| ([0-9.]+) \|} $text] {
+        lappend pairs $corner $ratio
+    }
+    return $pairs
+}
+
+test report-unit-ratio-order {the unit ratio is taken against tt whatever the corner order} -body {
+    set corners [dict get $biquad corners]
+    set reordered [dict create ss_hot [dict get $corners ss_hot]]
+    dict for {name corner} $corners {
+        dict set reordered $name $corner
+    }
+    set first  [unit_ratios [orpine::report::markdown $biquad spec/gmc_biquad.tcl v-test $char]]
+    set second [unit_ratios [orpine::report::markdown [dict replace $biquad corners $reordered] \
+        spec/gmc_biquad.tcl v-test $char]]
+    list [dict get $first tt] [dict get $second tt] [dict get $first ff_cold] [dict get $second ff_cold]
+} -result {1.0000 1.0000 0.9008 0.9008}
+
+test report-unit-ratio-no-tt {a spec without a tt corner stops the passives rows} -body {
+    orpine::report::PassiveRows [dict replace $biquad corners [dict remove [dict get $biquad corners] tt]] $char
+} -returnCodes error -result {the spec has no tt corner, against which the unit ratio is taken}
+
 test report-markdown-no-tables {the markdown stops naming the table when a folder holds none} -body {
     orpine::report::markdown $biquad spec/gmc_biquad.tcl v-test [file join $root build tests report no_tables]
 } -returnCodes error -match glob -result {*no_tables/tt/gmid_nmos.csv: table not found}

@@ -12,7 +12,8 @@ namespace eval ::orpine::char {
     namespace export jobs plan run_jobs characterise table_path load_table \
         load_mismatch default_jobs
 
-    variable worker [file join [file dirname [file normalize [info script]]] worker.tcl]
+    variable folder [file dirname [file normalize [info script]]]
+    variable worker [file join $folder worker.tcl]
 
     # Tables of every corner: kind, device type, file name
     variable corner_tables {
@@ -53,10 +54,50 @@ proc ::orpine::char::TableKind {kind type} {
     return [expr {$type eq "all" ? $kind : "${kind}_$type"}]
 }
 
-# Hash of one corner table from its deck and the kit files
+# The text of the package that builds a table and of every project package
+# it requires. It goes into the hash, because the fits, their limits and the
+# constants are set there, outside the deck.
+proc ::orpine::char::SourceText {kind} {
+    variable folder
+    set pending [list $kind]
+    set seen {}
+    set text ""
+    while {[llength $pending] > 0} {
+        set pending [lassign $pending name]
+        if {$name in $seen} {
+            continue
+        }
+        lappend seen $name
+        set path [file join $folder $name.tcl]
+        if {![file readable $path]} {
+            error "package file $path not found"
+        }
+        set channel [open $path r]
+        set source [read $channel]
+        close $channel
+        append text "--- $name.tcl\n" $source
+        foreach {line required} [regexp -all -inline -line {^\s*package\s+require\s+orpine::(\w+)} $source] {
+            lappend pending $required
+        }
+    }
+    return $text
+}
+
+# Hash of one corner table from its deck, its package sources and the kit
+# files
 proc ::orpine::char::table_hash {spec corner kind type} {
     set settings [::orpine::spec::corner_settings $spec $corner]
-    return [::orpine::tables::content_hash [DeckText $kind $type $settings]]
+    return [::orpine::tables::content_hash [DeckText $kind $type $settings] [SourceText $kind]]
+}
+
+# A table on file serves when its header names the same kind, corner and
+# hash.
+proc ::orpine::char::Reusable {path table corner hash} {
+    if {[catch {::orpine::tables::read $path} found]} {
+        return 0
+    }
+    expr {[dict get $found kind] eq $table && [dict get $found corner] eq $corner
+        && [dict get $found hash] eq $hash}
 }
 
 # Reads a corner table for a later stage. A missing, garbled or truncated
@@ -68,23 +109,33 @@ proc ::orpine::char::load_table {spec folder corner kind type} {
         error "$path: holds corner [dict get $table corner], not $corner"
     }
     if {[dict get $table hash] ne [table_hash $spec $corner $kind $type]} {
-        error "$path: hash does not match its deck and the kit files, run characterise again"
+        error "$path: hash does not match its deck, its package sources and the kit files, run characterise again"
     }
     package require orpine::$kind
-    return [::orpine::${kind}::read $path]
+    set values [::orpine::${kind}::read $path]
+
+    # The passives are the one table that holds its temperature.
+    if {$kind eq "passives"} {
+        set temp [dict get [::orpine::spec::corner_settings $spec $corner] temp]
+        if {abs([dict get $values temp] - $temp) > 1e-9} {
+            error "$path: measured at [dict get $values temp] C, the corner is at $temp C"
+        }
+    }
+    return $values
 }
 
 proc ::orpine::char::MismatchHash {} {
     variable seed_base
     package require orpine::mismatch
-    return [::orpine::tables::content_hash [::orpine::mismatch::sample_deck $seed_base]]
+    return [::orpine::tables::content_hash [::orpine::mismatch::sample_deck $seed_base] \
+        [SourceText mismatch]]
 }
 
 proc ::orpine::char::load_mismatch {folder {least 2}} {
     set path [file join $folder mismatch.tcl]
     set table [::orpine::tables::read $path mismatch]
     if {[dict get $table hash] ne [MismatchHash]} {
-        error "$path: hash does not match its deck and the kit files, run characterise again"
+        error "$path: hash does not match its deck, its package sources and the kit files, run characterise again"
     }
     set coefficients [::orpine::mismatch::read $path]
     dict for {type fit} $coefficients {
@@ -108,7 +159,7 @@ proc ::orpine::char::jobs {spec folder} {
         set settings [::orpine::spec::corner_settings $spec $corner]
         foreach {kind type name} $corner_tables {
             set output [file join $folder $corner $name]
-            set hash [::orpine::tables::content_hash [DeckText $kind $type $settings]]
+            set hash [table_hash $spec $corner $kind $type]
             if {$kind eq "passives"} {
                 set command [list ::orpine::passives::run $settings]
             } else {
@@ -123,7 +174,7 @@ proc ::orpine::char::jobs {spec folder} {
                 output   $output \
                 table    [TableKind $kind $type] \
                 hash     $hash \
-                reused   [expr {[::orpine::tables::header_hash $output] eq $hash}]]
+                reused   [Reusable $output [TableKind $kind $type] $corner $hash]]
         }
     }
     return $result

@@ -306,6 +306,8 @@ proc ::orpine::gmid::run {settings type folder} {
     }
 
     set results [::orpine::ngspice::run $text $folder -name gmid_$type -expect points]
+    ::orpine::ngspice::check_temperature [file join $folder gmid_$type.log] \
+        [Number [Setting $settings temp] temp]
     set printed [dict get $results points]
     set expected [expr {$count * [llength $lengths_um] * [llength $drains]}]
     if {$printed != $expected} {
@@ -390,7 +392,7 @@ proc ::orpine::gmid::LeakageEnd {slices} {
         }
         set points [expr {max($points, [llength $slice])}]
     }
-    if {$points - $start < $points / 2} {
+    if {2 * ($points - $start) < $points} {
         error "leakage leads up to VGS [expr {$vgs_first + $start * $vgs_step}] V,\
             over half of the sweep"
     }

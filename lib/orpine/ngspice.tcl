@@ -6,7 +6,8 @@ package require Tcl 8.6
 package provide orpine::ngspice 1.0
 
 namespace eval ::orpine::ngspice {
-    namespace export prepare prepare_text replace_section run parse figure
+    namespace export prepare prepare_text replace_section run parse figure \
+        check_temperature
 
     variable kit          ihp-sg13g2
     variable cpu_seconds  120
@@ -299,4 +300,29 @@ proc ::orpine::ngspice::figure {results name} {
         error "figure $name missing"
     }
     return [dict get $results $name]
+}
+
+# ------------------------------------------------------------------------------
+# Analysis temperature
+# ------------------------------------------------------------------------------
+
+# Every analysis of a run must have taken place at the corner temperature.
+# ngspice reports it in the log, and a deck whose .temp line was not
+# replaced would otherwise pass at 27 C.
+proc ::orpine::ngspice::check_temperature {log temp} {
+    if {![file readable $log]} {
+        error "ngspice log $log not found"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set found [regexp -all -inline {Doing analysis at TEMP = (\S+)} $text]
+    if {[llength $found] == 0} {
+        error "$log reports no analysis temperature"
+    }
+    foreach {line value} $found {
+        if {![string is double -strict $value] || abs($value - $temp) > 1e-6} {
+            error "$log: analysis ran at $value C, the corner is at $temp C"
+        }
+    }
 }

@@ -242,7 +242,7 @@ proc ::orpine::noise::run {settings type folder} {
     file delete $path
 
     set figures [::orpine::ngspice::run $text $folder -name noise_$type -expect points]
-    Temperature [file join $folder noise_$type.log] $temp
+    ::orpine::ngspice::check_temperature [file join $folder noise_$type.log] $temp
 
     set points [spectra $path]
     set expected [expr {[llength $lengths] * [llength [dict get $bulks $type]] \
@@ -253,23 +253,6 @@ proc ::orpine::noise::run {settings type folder} {
             the grid has $expected"
     }
     return [body $points $temp]
-}
-
-# Every analysis must have run at the corner temperature, because gamma is
-# taken with kT at that temperature.
-proc ::orpine::noise::Temperature {log temp} {
-    set channel [open $log r]
-    set text [::read $channel]
-    close $channel
-    set found [regexp -all -inline {Doing analysis at TEMP = (\S+)} $text]
-    if {[llength $found] == 0} {
-        error "$log reports no analysis temperature"
-    }
-    foreach {line value} $found {
-        if {abs([Number $value "analysis temperature"] - $temp) > 1e-6} {
-            error "$log: analysis ran at $value C, the corner is at $temp C"
-        }
-    }
 }
 
 # ------------------------------------------------------------------------------
@@ -605,9 +588,48 @@ proc ::orpine::noise::read {path {type ""}} {
     if {[llength $rows] == 0} {
         error "$path: no table rows"
     }
+    Grid $path $rows
     return [dict create path $path kind $kind type [string range $kind 6 end] \
         corner [dict get $table corner] hash [dict get $table hash] \
         columns $columns rows $rows]
+}
+
+# Every L, VDS and VSB of the table must carry a curve, and every curve the
+# same number of points, so that a dropped row or slice shows.
+proc ::orpine::noise::Grid {path rows} {
+    variable columns
+    set at_l   [lsearch -exact $columns l]
+    set at_vds [lsearch -exact $columns vds]
+    set at_vsb [lsearch -exact $columns vsb]
+    set counts [dict create]
+    foreach row $rows {
+        dict incr counts [list [lindex $row $at_l] [lindex $row $at_vds] [lindex $row $at_vsb]]
+    }
+    set lengths [lsort -real -unique [lmap key [dict keys $counts] {lindex $key 0}]]
+    set drains  [lsort -real -unique [lmap key [dict keys $counts] {lindex $key 1}]]
+    set bulks   [lsort -real -unique [lmap key [dict keys $counts] {lindex $key 2}]]
+    set expected [lindex [dict values $counts] 0]
+    foreach l $lengths {
+        foreach vds $drains {
+            foreach vsb $bulks {
+                set where [format "L %g um, VDS %g V, VSB %g V" $l $vds $vsb]
+                set found 0
+                dict for {key count} $counts {
+                    lassign $key key_l key_vds key_vsb
+                    if {$key_l == $l && $key_vds == $vds && $key_vsb == $vsb} {
+                        set found $count
+                        break
+                    }
+                }
+                if {$found == 0} {
+                    error "$path: no curve at $where"
+                }
+                if {$found != $expected || $found < 2} {
+                    error "$path: the curve at $where holds $found rows, the first holds $expected"
+                }
+            }
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -636,10 +658,12 @@ proc ::orpine::noise::Branch {table l vds {vsb 0}} {
         error "[dict get $table path]: [llength $curve] rows at $where, needs 2"
     }
 
+    # The last of equal greatest points starts the branch, so that a flat
+    # peak does not end it at once.
     set peak 0
     set index 0
     foreach point $curve {
-        if {[lindex $point 1] > [lindex $curve $peak 1]} {
+        if {[lindex $point 1] >= [lindex $curve $peak 1]} {
             set peak $index
         }
         incr index
@@ -683,29 +707,24 @@ proc ::orpine::noise::OnBranch {table l vds vsb gm_id} {
     }]
 }
 
-# The grid values on either side of x, or x twice when it is on the grid.
-proc ::orpine::noise::Bracket {values x what unit} {
-    set values [lsort -real -unique $values]
-    set first [lindex $values 0]
-    set last  [lindex $values end]
-    if {$x < $first || $x > $last} {
-        error "$what $x $unit lies outside the table, $first to $last $unit"
+# The grid values on either side of x and the fraction of the way from the
+# first, or x twice when it is on the grid. The edges and the tolerance are
+# those of the gm/ID lookup.
+proc ::orpine::noise::Bracket {values x what unit {scale linear}} {
+    set axis [lsort -real -unique $values]
+    set found [::orpine::gmid::Bracket $axis $x $what $unit $scale]
+    if {[llength $found] == 2} {
+        set value [lindex $axis [lindex $found 0]]
+        return [list $value $value 0.0]
     }
-    set below $first
-    foreach value $values {
-        if {$value == $x} {
-            return [list $value $value 0.0]
-        }
-        if {$value > $x} {
-            return [list $below $value [expr {($x - $below) / ($value - $below)}]]
-        }
-        set below $value
-    }
+    lassign $found low - high fraction
+    return [list [lindex $axis $low] [lindex $axis $high] $fraction]
 }
 
 # Returns a dict: gamma, fcorner (Hz), vgs (V) and id_w (A/um), interpolated
-# in gm/ID on the falling branch, then linearly in L, VDS and VSB. fcorner
-# and id_w are interpolated in their logarithms.
+# in gm/ID on the falling branch, then in VSB, VDS and the logarithm of L,
+# as the gm/ID lookup does. fcorner and id_w are interpolated in their
+# logarithms.
 proc ::orpine::noise::lookup {table gm_id l vds {vsb 0}} {
     if {[catch {dict get $table rows} rows] || [catch {dict get $table columns} columns]} {
         error "not a noise table"
@@ -718,7 +737,7 @@ proc ::orpine::noise::lookup {table gm_id l vds {vsb 0}} {
     set lengths [lmap row $rows {lindex $row [lsearch -exact $columns l]}]
     set drains  [lmap row $rows {lindex $row [lsearch -exact $columns vds]}]
     set bulks   [lmap row $rows {lindex $row [lsearch -exact $columns vsb]}]
-    lassign [Bracket $lengths $l L um] l0 l1 along_l
+    lassign [Bracket $lengths $l L um log] l0 l1 along_l
     lassign [Bracket $drains $vds VDS V] v0 v1 along_v
     lassign [Bracket $bulks $vsb VSB V] b0 b1 along_b
 

@@ -252,7 +252,11 @@ proc ::orpine::passives::unit_size {path} {
         if {![regexp {^([A-Za-z_]+)=(\S+)$} $item -> name value]} {
             error "$path: cap_cmim parameter \"$item\" is not name=value"
         }
-        dict set size [string tolower $name] $value
+        set name [string tolower $name]
+        if {$name ni {w l}} {
+            error "$path: cap_cmim parameter $name is not taken into the unit, only w and l are"
+        }
+        dict set size $name $value
     }
     set result {}
     foreach name {w l} {
@@ -402,6 +406,7 @@ proc ::orpine::passives::run {settings folder} {
 
     set text [deck $settings]
     set results [::orpine::ngspice::run $text $folder -name passives -expect [Figures]]
+    ::orpine::ngspice::check_temperature [file join $folder passives.log] [dict get $settings temp]
 
     # cap_cmim
     set units {}
@@ -472,6 +477,9 @@ proc ::orpine::passives::read {path} {
         }
         if {[catch {Number $value $key} number_value]} {
             error "$path: line $number: $number_value"
+        }
+        if {$key ni {temp rppd_delta_w rhigh_delta_w} && $number_value <= 0.0} {
+            error "$path: line $number: $key $value is not positive"
         }
         dict set values $key $number_value
     }

@@ -315,7 +315,10 @@ proc ::orpine::report::DeviceRows {spec folder device} {
 proc ::orpine::report::PassiveRows {spec folder} {
     set rows {}
     set corners [::orpine::spec::corners $spec]
-    set nominal [::orpine::char::load_table $spec $folder [lindex [dict keys $corners] 0] passives all]
+    if {![dict exists $corners tt]} {
+        error "the spec has no tt corner, against which the unit ratio is taken"
+    }
+    set nominal [::orpine::char::load_table $spec $folder tt passives all]
     foreach corner [dict keys $corners] {
         set table [::orpine::char::load_table $spec $folder $corner passives all]
         lappend rows [list $corner [dict get $corners $corner cap] [dict get $corners $corner res] \
@@ -384,7 +387,7 @@ proc ::orpine::report::characterisation {spec folder section} {
     append text "\n### $section.$number Passives\n\n"
     append text "The cap_cmim figures below come from three capacitor sizes and the unit\
         of benches/cap_unit.sp, and the sheet resistances from four bars of each resistor.\
-        The unit ratio is taken against the first corner.\n\n"
+        The unit ratio is taken against tt.\n\n"
     append text [Table {Corner Capacitors Resistors {C per area (fF/um2)} {C per perimeter (aF/um)} \
         {cap_cmim unit} {Unit ratio} {rppd sheet} {rhigh sheet}} [PassiveRows $spec $folder]]
 

@@ -27,7 +27,9 @@ namespace eval ::orpine::tables {
         libs.tech/ngspice/models/resistors_mod.lib
         libs.tech/ngspice/models/resistors_stat.lib
         libs.tech/ngspice/osdi/psp103.osdi
+        libs.tech/ngspice/osdi/psp103_nqs.osdi
         libs.tech/ngspice/osdi/r3_cmc.osdi
+        libs.tech/ngspice/osdi/mosvar.osdi
     }
 }
 
@@ -61,8 +63,22 @@ proc ::orpine::tables::kit_hash {} {
     foreach line [split [string trim [exec sha256sum {*}$paths]] \n] {
         append sums [lindex $line 0] \n
     }
+
+    # The simulator's release changes the tables as much as a model file.
+    append sums [NgspiceVersion] \n
     set kit_digest [Digest $sums]
     return $kit_digest
+}
+
+proc ::orpine::tables::NgspiceVersion {} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice not found on PATH"
+    }
+    set text [exec ngspice -v 2>@1]
+    if {![regexp {ngspice-(\S+)} $text -> version]} {
+        error "ngspice -v names no version"
+    }
+    return ngspice-$version
 }
 
 proc ::orpine::tables::Digest {text} {

@@ -25,21 +25,27 @@ mismatch coefficients hold for the tt models and go to build/char once.
 | File | Contents |
 |---|---|
 | gmid_nmos.csv, gmid_pmos.csv | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos |
-| noise_nmos.csv, noise_pmos.csv | gamma and flicker corner over L, VDS and VGS |
+| noise_nmos.csv, noise_pmos.csv | gamma and flicker corner over L, VDS, VSB and VGS |
 | passives.tcl | cap_cmim per area, per perimeter and per unit, rppd and rhigh sheets, end resistances and width offsets |
 | build/char/mismatch.tcl | A_VT and A_beta of both types, with intervals and the sigma of every pair |
 
-Every table starts with a header that names its kind, corner and a content
-hash of the deck text, which holds the kit's model files as they are read,
-the corner settings and the sweep. characterise rebuilds a table whose hash
-differs and reuses it otherwise, so a changed kit file, deck or corner
-rebuilds exactly the tables it touches. The last line of every table counts
-its lines, so a truncated file fails the reader, as do a garbled line, a
-hash that does not match, a table of another corner and a missing corner
-(tests char-garbled, char-wrong-corner, char-missing-corner and the file-*
-tests of each table type). The runs share the cores: one ngspice thread per
-run, one run folder per worker, and `--jobs` sets the number of runs at once
-(the core count by default). Tables are built output and are not committed.
+Every table starts with a header that names its kind, its corner and a
+content hash. The hash is taken over the deck text after the corner
+settings, the sources of the Tcl packages that build and fit the table, the
+kit's model and OSDI files and the ngspice release. characterise reuses a
+table only when its header names the same kind, corner and hash, and
+rebuilds it otherwise, so a changed kit file, deck, fit or corner rebuilds
+exactly the tables it touches (tests char-hash-*, char-reuse-other-corner).
+The last line of every table counts its lines, so a truncated file fails the
+reader, as do a garbled line, a hash that does not match, a table of another
+corner, a missing corner, a noise table with a missing row or curve, and a
+passives table with a value that cannot be positive or measured at another
+temperature (tests char-garbled, char-wrong-corner, char-missing-corner,
+char-other-temperature and the file-* and read-* tests of each table type).
+Every run's log must show each analysis at the corner temperature. The runs
+share the cores: one ngspice thread per run, one run folder per worker, and
+`--jobs` sets the number of runs at once (the core count by default). Tables
+are built output and are not committed.
 
 ## 2 gm/ID tables
 
