@@ -460,6 +460,7 @@ foreach {name pattern} {
     missing_key      {*missing_key.tcl: no key rhigh_end}
     non_number       {*non_number.tcl: line 13: rhigh_sheet "1360.0O008767" is not a number}
     nan_value        {*nan_value.tcl: line 13: rhigh_sheet "nan" is not a number}
+    hex_value        {*hex_value.tcl: line 9: rppd_sheet "0x104" is not a number}
     repeated_key     {*repeated_key.tcl: line 12 repeats key rppd_sheet}
     unknown_key      {*unknown_key.tcl: line 12 holds unknown key "rppd_length"}
     wrong_kind       {*wrong_kind.tcl: holds a gmid_nmos table, not passives}

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
+package require orpine::measure
 package require orpine::ngspice
 package require orpine::tables
 package provide orpine::gmid 1.0
@@ -86,15 +87,7 @@ proc ::orpine::gmid::SweepPoints {vdd} {
 }
 
 proc ::orpine::gmid::Number {value what} {
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
-        error "$what \"$value\" is not a number"
-    }
-    variable largest
-    scan $value %g number
-    if {abs($number) > $largest} {
-        error "$what \"$value\" is out of range"
-    }
-    return $number
+    return [::orpine::measure::Number $value $what]
 }
 
 # Lines are first taken whole, with one sum over the fields, because a regular

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
+package require orpine::measure
 package require orpine::ngspice
 package require orpine::tables
 package provide orpine::passives 1.0
@@ -65,10 +66,7 @@ namespace eval ::orpine::passives {
 # ------------------------------------------------------------------------------
 
 proc ::orpine::passives::Number {value what} {
-    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-        error "$what \"$value\" is not a number"
-    }
-    return [expr {double($value)}]
+    return [::orpine::measure::Number $value $what]
 }
 
 proc ::orpine::passives::Positive {value what} {
