@@ -9,15 +9,16 @@ endif
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-LAYOUT_SOURCES := layout/lib.tcl
-CELLS          := gm_cell tune_gen
+LAYOUT_SOURCES := layout/lib.tcl layout/gm_cell.tcl layout/tune_gen.tcl
+CELLS          := gm_cell gm_cell_in tune_gen
 CONFIGS        := gmc_biquad pierce_xo
 BLOCKS         := gmc_biquad pierce_xo
 SIZER          := bin/orpine-sizer
+SIZED          := build/gmc_biquad
 
-.PHONY: all layout char char-mc reports test unit signoff pending clean
+.PHONY: all layout char char-mc size write reports test unit signoff pending clean
 
-all: reports layout
+all: write layout reports
 
 # ------------------------------------------------------------------------------
 # Sizer
@@ -35,25 +36,35 @@ char-mc:
 		tclsh $(SIZER) --samples 200 characterise spec/$$block.tcl || exit 1; \
 	done
 
+size: char
+	tclsh $(SIZER) size spec/gmc_biquad.tcl
+
+write: size
+	tclsh $(SIZER) write spec/gmc_biquad.tcl
+
+# gmc_biquad's report is written by size.
 reports: char
-	for block in $(BLOCKS); do \
-		tclsh $(SIZER) report spec/$$block.tcl || exit 1; \
-	done
+	tclsh $(SIZER) report spec/pierce_xo.tcl
 
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
-layout: $(CELLS:%=build/layout/%.gds)
-
-# Each cell is drawn in a clean folder of its own, because Magic would load a
-# stale generator cell of the same name from the working folder.
-build/layout/%.gds: layout/%.tcl $(LAYOUT_SOURCES)
-	rm -rf build/layout/$* $@
-	mkdir -p build/layout/$*
-	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > magic.log 2>&1 \
-		|| { cat magic.log; exit 1; }
-	test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; exit 1; }
-	cp build/layout/$*/$*.gds $@
+# One Magic process draws every cell of the written script in a clean folder,
+# because Magic would load a stale generator cell of the same name from the
+# working folder. Magic waits on its input after a failing script and still
+# exits 0, so the input is /dev/null and the log is searched for the error.
+layout: write
+	rm -rf build/layout/gmc_biquad $(CELLS:%=build/layout/%.gds)
+	mkdir -p build/layout/gmc_biquad
+	cd build/layout/gmc_biquad && $(MAGIC) ../../gmc_biquad/gmc_biquad_layout.tcl \
+		< /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	! grep -q '^Error parsing' build/layout/gmc_biquad/magic.log \
+		|| { cat build/layout/gmc_biquad/magic.log; exit 1; }
+	for cell in $(CELLS); do \
+		test -s build/layout/gmc_biquad/$$cell.gds \
+			|| { cat build/layout/gmc_biquad/magic.log; exit 1; }; \
+		cp build/layout/gmc_biquad/$$cell.gds build/layout/$$cell.gds; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests and signoff
@@ -62,14 +73,14 @@ build/layout/%.gds: layout/%.tcl $(LAYOUT_SOURCES)
 # printed last, so that one CI log shows the whole state.
 test:
 	status=0; \
-	$(MAKE) --no-print-directory char || status=1; \
+	$(MAKE) --no-print-directory write || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory reports || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-unit: char
+unit: write
 	tclsh tests/all.tcl
 
 signoff: layout

@@ -34,13 +34,14 @@ vinn   inn   0     dc {vcm} ac 0.5 180
 * ------------------------------------------------------------------------------
 
 * cell begin
-.include ../templates/gm_cell.spice
-.include ../templates/tune_gen.spice
+.include ../build/gmc_biquad/gmc_biquad.spice
 
+* pbias is tied to cmfb, so that the ideal loop below drives the tracking
+* and the loop units of both sides alike
 ibias  vdd   ibias {ibias}
 vtune  vtune 0     {vtune}
 xgen   vtune ibias nbias vdd vss tune_gen
-xdut   inp inn outp outn cmfb nbias vdd vss gm_cell
+xdut   inp inn outp outn cmfb cmfb nbias vdd vss gm_cell
 * cell end
 
 * ------------------------------------------------------------------------------
@@ -90,11 +91,14 @@ print gm_device_us gmid_pair itail_ua igen_ua
 
 * node outn, for the hand calculation
 let gds_pair_us = 1e6*(@n.xdut.xa1.nsg13_lv_nmos[gds] + @n.xdut.xa2.nsg13_lv_nmos[gds])
-let gds_load_us = 1e6*(@n.xdut.xc1.nsg13_lv_pmos[gds] + @n.xdut.xc2.nsg13_lv_pmos[gds])
+let gds_load_us = 1e6*(@n.xdut.xc1.nsg13_lv_pmos[gds] + @n.xdut.xc2.nsg13_lv_pmos[gds]
++               + @n.xdut.xe1.nsg13_lv_pmos[gds] + @n.xdut.xe2.nsg13_lv_pmos[gds])
 let cnode_pair = @n.xdut.xa1.nsg13_lv_nmos[cdd] + @n.xdut.xa1.nsg13_lv_nmos[cjd] + @n.xdut.xa1.nsg13_lv_nmos[cgdol]
 +              + @n.xdut.xa2.nsg13_lv_nmos[cdd] + @n.xdut.xa2.nsg13_lv_nmos[cjd] + @n.xdut.xa2.nsg13_lv_nmos[cgdol]
 let cnode_load = @n.xdut.xc1.nsg13_lv_pmos[cdd] + @n.xdut.xc1.nsg13_lv_pmos[cjd] + @n.xdut.xc1.nsg13_lv_pmos[cgdol]
 +              + @n.xdut.xc2.nsg13_lv_pmos[cdd] + @n.xdut.xc2.nsg13_lv_pmos[cjd] + @n.xdut.xc2.nsg13_lv_pmos[cgdol]
++              + @n.xdut.xe1.nsg13_lv_pmos[cdd] + @n.xdut.xe1.nsg13_lv_pmos[cjd] + @n.xdut.xe1.nsg13_lv_pmos[cgdol]
++              + @n.xdut.xe2.nsg13_lv_pmos[cdd] + @n.xdut.xe2.nsg13_lv_pmos[cjd] + @n.xdut.xe2.nsg13_lv_pmos[cgdol]
 let cnode_ff   = 1e15*(cnode_pair + cnode_load)
 print gds_pair_us gds_load_us cnode_ff
 
@@ -108,6 +112,10 @@ let margin_xc1_mv = 1e3*(@n.xdut.xc1.nsg13_lv_pmos[vds] - @n.xdut.xc1.nsg13_lv_p
 let margin_xc2_mv = 1e3*(@n.xdut.xc2.nsg13_lv_pmos[vds] - @n.xdut.xc2.nsg13_lv_pmos[vdss])
 let margin_xd1_mv = 1e3*(@n.xdut.xd1.nsg13_lv_pmos[vds] - @n.xdut.xd1.nsg13_lv_pmos[vdss])
 let margin_xd2_mv = 1e3*(@n.xdut.xd2.nsg13_lv_pmos[vds] - @n.xdut.xd2.nsg13_lv_pmos[vdss])
+let margin_xe1_mv = 1e3*(@n.xdut.xe1.nsg13_lv_pmos[vds] - @n.xdut.xe1.nsg13_lv_pmos[vdss])
+let margin_xe2_mv = 1e3*(@n.xdut.xe2.nsg13_lv_pmos[vds] - @n.xdut.xe2.nsg13_lv_pmos[vdss])
+let margin_xf1_mv = 1e3*(@n.xdut.xf1.nsg13_lv_pmos[vds] - @n.xdut.xf1.nsg13_lv_pmos[vdss])
+let margin_xf2_mv = 1e3*(@n.xdut.xf2.nsg13_lv_pmos[vds] - @n.xdut.xf2.nsg13_lv_pmos[vdss])
 let margin_xt1_mv = 1e3*(@n.xdut.xt1.nsg13_lv_nmos[vds] - @n.xdut.xt1.nsg13_lv_nmos[vdss])
 let margin_xt2_mv = 1e3*(@n.xdut.xt2.nsg13_lv_nmos[vds] - @n.xdut.xt2.nsg13_lv_nmos[vdss])
 let margin_xn0a_mv = 1e3*(@n.xgen.xn0a.nsg13_lv_nmos[vds] - @n.xgen.xn0a.nsg13_lv_nmos[vdss])
@@ -117,7 +125,8 @@ let margin_xp1_mv = 1e3*(@n.xgen.xp1.nsg13_lv_pmos[vds] - @n.xgen.xp1.nsg13_lv_p
 let margin_xp2_mv = 1e3*(@n.xgen.xp2.nsg13_lv_pmos[vds] - @n.xgen.xp2.nsg13_lv_pmos[vdss])
 let margin_xnb_mv = 1e3*(@n.xgen.xnb.nsg13_lv_nmos[vds] - @n.xgen.xnb.nsg13_lv_nmos[vdss])
 print margin_xa1_mv margin_xa2_mv margin_xb1_mv margin_xb2_mv margin_xc1_mv
-print margin_xc2_mv margin_xd1_mv margin_xd2_mv margin_xt1_mv margin_xt2_mv
+print margin_xc2_mv margin_xd1_mv margin_xd2_mv margin_xe1_mv margin_xe2_mv
+print margin_xf1_mv margin_xf2_mv margin_xt1_mv margin_xt2_mv
 print margin_xn0a_mv margin_xn1_mv margin_xmv_mv margin_xp1_mv margin_xp2_mv margin_xnb_mv
 * probes end
 

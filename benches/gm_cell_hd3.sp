@@ -36,13 +36,14 @@ einn   inn   icm   vid 0 -0.5
 * ------------------------------------------------------------------------------
 
 * cell begin
-.include ../templates/gm_cell.spice
-.include ../templates/tune_gen.spice
+.include ../build/gmc_biquad/gmc_biquad.spice
 
+* pbias is tied to cmfb, so that the ideal loop below drives the tracking
+* and the loop units of both sides alike
 ibias  vdd   ibias {ibias}
 vtune  vtune 0     {vtune}
 xgen   vtune ibias nbias vdd vss tune_gen
-xdut   inp inn outp outn cmfb nbias vdd vss gm_cell
+xdut   inp inn outp outn cmfb cmfb nbias vdd vss gm_cell
 * cell end
 
 * ------------------------------------------------------------------------------

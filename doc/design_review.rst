@@ -11,22 +11,19 @@ gm_cell transconductors, two common-mode feedback amplifiers and floating
 cap_cmim arrays with C1 = 2 C2 (orpine-sizer architecture, section 1). Its
 figures are held against the rows of the specification.
 
-The project is at step 3 of the release plan (orpine-sizer architecture,
-section 8). gm_cell is the plain pair of the first cut, chosen by the cell
-study (gm_cell note, sections 2 and 3), and its tail is tuned by the cell
-tune_gen. The ngspice tests of tests/gm_cell.test trim vtune at every locked
-corner until Gm equals 80 uS times the cap_cmim corner, and check Gm against
-half the device gm and a hand calculation, the headroom VDS >= VDSsat + 50 mV,
-the vtune range and the block estimate. The spec reader, the equation layer
-and the sizing report of step 2 are in place (orpine-sizer command line and
-spec file, sections 1 to 3), and their tests cover findings 6 and 8 of the
-first review and cases 2, 3 and 5 of the second as far as the report goes.
-The characterisation of step 3 builds gm/ID and noise tables, passives and
-mismatch coefficients from ngspice at every corner of the spec file
-(Characterisation note), and its tests cover findings 4 and 5 of the first
-review and the table part of case 4 of the second. The other tests and runs
-named below are not built yet, apart from the studies of the second review,
-and each row names the release step that builds them.
+The project is in step 4 of the release plan (orpine-sizer architecture,
+section 8). orpine-sizer now sizes the block from its own tables: it writes
+the sizes file, the sized netlist of gm_cell, gm_cell_in (the input cell
+Gm1a), tune_gen, cmfb and gmc_biquad, and the Magic script that draws
+gm_cell, gm_cell_in and tune_gen (orpine-sizer command line and spec file,
+section 3). The gm_cell loads are split into units that follow the tail
+through pbias and loop units that the common-mode cell cmfb sets (cmfb
+note). The ngspice tests of tests/gm_cell.test trim every locked corner to
+the Gm that the sizer predicts. The characterisation of step 3 builds gm/ID
+and noise tables, passives and mismatch coefficients from ngspice at every
+corner of the spec file (Characterisation note). The prediction check and
+the biquad benches are not built yet, and each row names the release step
+that builds them.
 
 2 First review
 ==============
@@ -339,4 +336,79 @@ ceiling under 40 mismatch samples, the halved C2 at ff_cold (f0 15 % high), the
 DR estimate against a biquad .noise run (the estimate is 0.6 dB to 0.8 dB
 pessimistic), the block current at ss_hot (138.9 uA simulated against 141.3 uA
 estimated at unit scale) and the offset sigma of 0.92 mV at tt in 60 samples.
-The floor scales with ibias, whose tolerance is not stated yet.
+The floor scales with ibias, whose tolerance the spec now states as +-10 %
+(supply.ibias_tolerance), and the sizer holds the tuning span at both ends of
+it.
+
+5 Review of steps 4 and 5
+=========================
+
+Before the sizing, prediction-check and schematic-bench steps were started,
+a reviewer with no part in them worked cases through the plan with a
+schematic biquad of four real cells, tune_gen and ideal common-mode loops
+(Design review of the orpine-sizer plan, section 3). The table below lists
+the five findings in the form of section 2. Findings 9 and 11 are covered in
+this step, and the others by the prediction check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 9
+     - The landed fault halved xa1 and xa2 of the one gm_cell subcircuit that
+       all four cells share. With the feedback cells crossed at their
+       outputs, an offset common to all cells cancels, so the output offset
+       was 0.014 mV at tt and the offset row never saw it.
+     - high
+     - Gm1a has its own subcircuit gm_cell_in, and the fault halves xa1 of it
+       alone, in the sizes, the netlist and the layout, by a patch of the
+       sizer. The written netlist states that the feedback cells are crossed
+       at their outputs.
+     - Tests faults-pair-width-halved-netlist and -layout (the patched
+       netlist differs from the clean one only at xa1 inside gm_cell_in).
+       An operating point of a block written from the test's own sizes,
+       with xa1 of gm_cell_in at half width, gives -21.3 mV at the output
+       (netlist-ngspice-half). Fault run at tt,
+       ss_hot and ff_cold, with the offset bench of the prediction check.
+   * - 10
+     - A verify that fails on every prediction without a simulated figure
+       fails CI between the two halves of the bench work, and the
+       q_caps_swapped fault is never caught.
+     - high
+     - verify keeps an explicit list of predictions whose bench comes later.
+     - Prediction check: clean verify exits 0 with the list, an unlisted gap
+       exits 1.
+   * - 11
+     - A common-mode loop whose error current sets the whole load current
+       cannot follow the tail (10.9 uA to 31.5 uA over the corners, 8.35 uA
+       to 86.4 uA over vtune at tt) with 45 degrees of margin.
+     - high
+     - The loads are split: tracking units at pbias, set by a replica
+       mirrored from nbias, and loop units at a share of 0.30 that the loop
+       sets through a master diode. The sense tails are mirrored from nbias
+       as well, so the loop corrects only the mismatch.
+     - The report prints the loop gain and phase margin of both loops at
+       every corner and crossing and at both vtune ends at tt (section 17),
+       and the loop model has a case just past each limit (tests/cmfb.test).
+       The probe study of the cmfb note ran both loops at the five corners
+       and the vtune ends. The cmfb bench at ss_hot and ff_cold comes with
+       the schematic benches.
+   * - 12
+     - A trim that cannot bracket -90 degrees voids its run, so the halved
+       C2 at ff_cold is never caught.
+     - medium
+     - The tune deck clamps vtune and prints trim_bracketed.
+     - Tune deck on a copy with C2 halved at ff_cold, prediction check.
+   * - 13
+     - A trimmed offset sample costs 15 operating points, so 100 samples at
+       five corners in verify take 33 to 47 minutes on 2 cores.
+     - medium
+     - verify reads signoff's offset samples and holds sigma to their
+       chi-square interval; 100 samples run in make mc.
+     - farm-bench of .ci/run on 2 cores, and a verify case past the interval.
+

@@ -5,13 +5,50 @@
 # other shape is painted here.
 
 namespace eval orpine::layout {
-    variable track_width 0.4
-    variable strap_width 0.4
-    variable via_size    0.2
-    variable ring_width  0.8
-    variable ring_inset  0.2
-    namespace export paint_box label_box via track strap mos row \
-        substrate_ring well_ring finish
+    variable track_width    0.4
+    variable track_pitch    0.9
+    variable strap_width    0.4
+    variable via_size       0.2
+    variable ring_width     0.8
+    variable ring_inset     0.2
+    variable ring_clearance 1.2
+    variable ring_gap       2.5
+    variable well_margin    0.5
+    variable device_cells   {}
+    namespace export paint_box label_box via track strap mos row row_half \
+        column_to_track gate_to_track gate_to_source gate_to_drain column_x \
+        extend_span track_span supply_track substrate_ring substrate_bar well_ring \
+        check_sizes open_cell finish
+}
+
+# ------------------------------------------------------------------------------
+# Sizes and cells
+# ------------------------------------------------------------------------------
+# Sizes must sit on a 10 nm grid, so that every half width, half length and
+# half pitch below lands on the kit's 5 nm grid.
+proc orpine::layout::check_sizes {cell sizes keys} {
+    foreach key $keys {
+        if {![dict exists $sizes $key]} {
+            error "$cell: size $key is missing"
+        }
+        set value [dict get $sizes $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$cell: size $key = $value is not a positive number"
+        }
+        if {abs($value * 100.0 - round($value * 100.0)) > 1e-6} {
+            error "$cell: size $key = $value is not a multiple of 0.01 um"
+        }
+    }
+}
+
+# A cell already in memory or in the folder would be painted over, so the
+# folder must be clean and each name drawn once.
+proc orpine::layout::open_cell {cell} {
+    if {[cellname list exists $cell] != 0 || [file exists $cell.mag]} {
+        error "$cell: already drawn in this session or folder"
+    }
+    drc off
+    load $cell -silent
 }
 
 # ------------------------------------------------------------------------------
@@ -66,23 +103,77 @@ proc orpine::layout::strap {x ys} {
 }
 
 # ------------------------------------------------------------------------------
+# Tracks
+# ------------------------------------------------------------------------------
+# A span is the x range that a net's metal2 track must cover, kept per net in
+# a dict and widened by each via or strap that lands on the track.
+proc orpine::layout::extend_span {spans net args} {
+    foreach x $args {
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] x0 x1
+            dict set spans $net [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    return $spans
+}
+
+proc orpine::layout::track_span {y span} {
+    lassign [lsort -real $span] x0 x1
+    track metal2 $y [expr {$x0 - 0.3}] [expr {$x1 + 0.3}]
+}
+
+# supply track from ring side to ring side, dropped to the ring at both ends
+proc orpine::layout::supply_track {y x0 x1} {
+    track metal2 $y [expr {$x0 + 0.1}] [expr {$x1 - 0.1}]
+    via via1 [expr {$x0 + 0.4}] $y
+    via via1 [expr {$x1 - 0.4}] $y
+}
+
+# ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# The generator places a device with its bounding box at the box corner. The
-# offsets below put the gate centre at (x, y) and give the metal1 of the drain,
-# source and top gate contact. The bounding box is read back and compared, so a
-# change of the generator stops the script instead of shifting the wiring.
-proc orpine::layout::mos {kind name x y w l} {
+# Bounding box of a generator device around its gate centre: half width to
+# each side, depth below and height above.
+proc orpine::layout::outline {kind w l} {
     switch -- $kind {
-        nmos {set side [expr {$l / 2.0 + 0.34}]; set below [expr {$w / 2.0 + 0.18}]}
-        pmos {set side [expr {$l / 2.0 + 0.65}]; set below [expr {$w / 2.0 + 0.31}]}
-        default {error "mos: unknown kind $kind"}
+        nmos {return [list [expr {$l / 2.0 + 0.34}] [expr {$w / 2.0 + 0.18}] [expr {$w / 2.0 + 0.37}]]}
+        pmos {return [list [expr {$l / 2.0 + 0.65}] [expr {$w / 2.0 + 0.31}] [expr {$w / 2.0 + 0.37}]]}
+        default {error "outline: unknown kind $kind"}
     }
-    set above [expr {$w / 2.0 + 0.37}]
+}
+
+# The generator places a device with its bounding box at the box corner. The
+# outline puts the gate centre at (x, y), and the offsets below give the metal1
+# of the drain, source and top gate contact. The bounding box is read back and
+# compared, so a change of the generator stops the script instead of shifting
+# the wiring.
+#
+# The generator names a device cell by a hash of its parameters and redraws
+# that cell on every call, which renews it under a parent already written. A
+# size drawn before is therefore placed again from its cell, and a new size
+# whose hash lands on a cell name in use stops the script.
+proc orpine::layout::mos {kind name x y w l} {
+    variable device_cells
+    lassign [outline $kind $w $l] side below above
     box [um [expr {$x - $side}]] [um [expr {$y - $below}]] \
         [um [expr {$x - $side}]] [um [expr {$y - $below}]]
-    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf 1 guard 0 \
-        viasrc 0 viadrn 0 viagate 0 botc 0
+
+    set size [format "%s w %.3f l %.3f" $kind $w $l]
+    set cell [lindex [dict keys [dict filter $device_cells value $size]] 0]
+    if {$cell ne ""} {
+        getcell $cell
+        identify $name
+    } else {
+        magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf 1 guard 0 \
+            viasrc 0 viadrn 0 viagate 0 botc 0
+        set cell [instance list celldef $name]
+        if {[dict exists $device_cells $cell]} {
+            error "mos $name: generator cell $cell holds [dict get $device_cells $cell], asked for $size"
+        }
+        dict set device_cells $cell $size
+    }
 
     select cell $name
     set expected [list [expr {$x - $side}] [expr {$y - $below}] \
@@ -105,11 +196,13 @@ proc orpine::layout::mos {kind name x y w l} {
                      [expr {$x + $l / 2.0 - 0.02}] [expr {$y + $w / 2.0 + 0.30}]]]
 }
 
-# drain or source column down to a metal2 track
-proc orpine::layout::column_to_track {device terminal y} {
+# drain or source column down to a metal2 track, or onto a metal1 bar
+proc orpine::layout::column_to_track {device terminal y {layer metal2}} {
     lassign [dict get $device $terminal] x0 y0 x1 y1
     paint_box metal1 $x0 [expr {$y - 0.15}] $x1 $y0
-    via via1 [expr {($x0 + $x1) / 2.0}] $y
+    if {$layer eq "metal2"} {
+        via via1 [expr {($x0 + $x1) / 2.0}] $y
+    }
 }
 
 # gate contact up to a metal2 track
@@ -127,36 +220,56 @@ proc orpine::layout::gate_to_source {device} {
     paint_box metal1 [dict get $device x] [expr {$sy1 - 0.5}] $sx1 $gy1
 }
 
+# diode: gate tied to its own drain, the mirror image of gate_to_source
+proc orpine::layout::gate_to_drain {device} {
+    lassign [dict get $device drain] dx0 dy0 dx1 dy1
+    lassign [dict get $device gate] gx0 gy0 gx1 gy1
+    paint_box metal1 $dx0 [expr {$dy1 - 0.5}] [dict get $device x] $gy1
+}
+
+# x of the centre of a drain or source column
+proc orpine::layout::column_x {device terminal} {
+    lassign [dict get $device $terminal] x0 y0 x1 y1
+    return [expr {($x0 + $x1) / 2.0}]
+}
+
 # ------------------------------------------------------------------------------
 # Device rows
 # ------------------------------------------------------------------------------
-# A row is placed symmetric about x = 0. pattern holds one role per unit, and
-# roles maps each role to its gate, drain and source nets and, optionally, a
-# width of its own. A gate net of "source" ties a dummy gate to its source.
-# tracks maps each net to the y of its metal2 track.
-proc orpine::layout::row {kind prefix y w l pitch pattern roles tracks} {
-    set count [llength $pattern]
-    set devices {}
+# A row is placed symmetric about x = 0 with one gate length l. units holds a
+# name, a role and a width for each device, left to right, and roles maps each
+# role to its gate, drain and source nets. A gate net of "source" ties a dummy
+# gate to its source. tracks maps each net to the y of its metal2 track, or to
+# a y and metal1 for a bar that the columns reach without a via. The spans of
+# the nets that the row lands on its tracks are returned.
+proc orpine::layout::row {kind y l pitch units roles tracks} {
+    set count [expr {[llength $units] / 3}]
+    set spans {}
     set index 0
-    foreach role $pattern {
+    foreach {name role width} $units {
         set x [expr {($index - ($count - 1) / 2.0) * $pitch}]
-        set name ${prefix}[incr index]
-        lassign [dict get $roles $role] gate drain source width
-        if {$width eq ""} {
-            set width $w
-        }
+        incr index
+        lassign [dict get $roles $role] gate drain source
         set device [mos $kind $name $x $y $width $l]
 
         if {$gate eq "source"} {
             gate_to_source $device
         } else {
             gate_to_track $device [dict get $tracks $gate]
+            set spans [extend_span $spans $gate $x]
         }
-        column_to_track $device drain  [dict get $tracks $drain]
-        column_to_track $device source [dict get $tracks $source]
-        lappend devices $device
+        foreach terminal {drain source} net [list $drain $source] {
+            column_to_track $device $terminal {*}[dict get $tracks $net]
+            set spans [extend_span $spans $net [column_x $device $terminal]]
+        }
     }
-    return $devices
+    return $spans
+}
+
+# half the width of a row's outline
+proc orpine::layout::row_half {kind l pitch count} {
+    lassign [outline $kind 0 $l] side
+    return [expr {($count - 1) / 2.0 * $pitch + $side}]
 }
 
 # ------------------------------------------------------------------------------
@@ -193,10 +306,23 @@ proc orpine::layout::substrate_ring {x0 y0 x1 y1} {
     ring psd psc $x0 $y0 $x1 $y1
 }
 
+# p+ tie across the substrate ring at height y, abutting both inner sides
+proc orpine::layout::substrate_bar {x0 x1 y} {
+    variable ring_width
+    variable ring_inset
+    set y0 [expr {$y - $ring_width / 2.0}]
+    set y1 [expr {$y + $ring_width / 2.0}]
+    paint_box psd    $x0 $y0 $x1 $y1
+    paint_box metal1 $x0 $y0 $x1 $y1
+    paint_box psc [expr {$x0 + $ring_inset}] [expr {$y0 + $ring_inset}] \
+        [expr {$x1 - $ring_inset}] [expr {$y1 - $ring_inset}]
+}
+
 # n+ ring in the well, with the well grown around it
-proc orpine::layout::well_ring {x0 y0 x1 y1 margin} {
-    paint_box nwell [expr {$x0 - $margin}] [expr {$y0 - $margin}] \
-        [expr {$x1 + $margin}] [expr {$y1 + $margin}]
+proc orpine::layout::well_ring {x0 y0 x1 y1} {
+    variable well_margin
+    paint_box nwell [expr {$x0 - $well_margin}] [expr {$y0 - $well_margin}] \
+        [expr {$x1 + $well_margin}] [expr {$y1 + $well_margin}]
     ring nsd nsc $x0 $y0 $x1 $y1
 }
 
@@ -208,24 +334,4 @@ proc orpine::layout::finish {cell} {
     select top cell
     writeall force
     gds write $cell.gds
-}
-
-# ------------------------------------------------------------------------------
-# Diodes
-# ------------------------------------------------------------------------------
-# gate tied to its own drain, the mirror image of gate_to_source
-proc orpine::layout::gate_to_drain {device} {
-    lassign [dict get $device drain] dx0 dy0 dx1 dy1
-    lassign [dict get $device gate] gx0 gy0 gx1 gy1
-    paint_box metal1 $dx0 [expr {$dy1 - 0.5}] [dict get $device x] $gy1
-}
-
-# x of the centre of a drain or source column
-proc orpine::layout::column_x {device terminal} {
-    lassign [dict get $device $terminal] x0 y0 x1 y1
-    return [expr {($x0 + $x1) / 2.0}]
-}
-
-namespace eval orpine::layout {
-    namespace export gate_to_drain gate_to_track column_to_track column_x
 }

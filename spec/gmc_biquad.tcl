@@ -20,11 +20,15 @@ filter {
     noise_band        {100 15.9e6}
 }
 
+# ibias comes from the platform's reference, taken here as 5 uA within
+# +-10 % over process and temperature. The tuning floor scales with it, so
+# the tuning span is held at both ends of that range.
 supply {
-    vdd     1.2
-    idd_max 200e-6
-    vcm     0.7
-    ibias   5e-6
+    vdd             1.2
+    idd_max         200e-6
+    vcm             0.7
+    ibias           5e-6
+    ibias_tolerance 0.10
 }
 
 ranges {

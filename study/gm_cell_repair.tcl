@@ -14,6 +14,7 @@ package require orpine::cellcheck
 package require orpine::measure
 package require orpine::cellbench
 package require orpine::spec
+package require orpine::sizes
 
 set runs [file join $root build study gm_cell_repair]
 
@@ -61,21 +62,40 @@ proc devices {prefix type names} {
 
 set template [file join $root study gm_cell rdeg.spice]
 
-set candidates [dict create]
-
-dict set candidates plain [dict create \
-    about   "present cell templates/gm_cell.spice: plain pair, tail tuning" \
-    cell    [string map [list @FILE@ [file join $root templates gm_cell.spice]] {
+# The plain candidate is the written cell, with pbias on the loop's cmfb. Its
+# reference units copy the written tail, so that itail is the tail current,
+# and it starts at the tail that the sizer predicts at tt. Without the files
+# of make write it holds the reason, which a run of it reports.
+proc plain_candidate {} {
+    global root
+    set folder [file join $root build gmc_biquad]
+    foreach name {sizes.tcl gmc_biquad.spice} {
+        if {![file isfile [file join $folder $name]]} {
+            return [dict create missing "build/gmc_biquad/$name is missing; make write builds it"]
+        }
+    }
+    set sizes [orpine::sizes::read [file join $folder sizes.tcl]]
+    set cell  [dict get $sizes cells gm_cell sizes]
+    return [dict create \
+        about   "written cell build/gmc_biquad/gmc_biquad.spice: plain pair, tail tuning" \
+        cell    [string map [list @FILE@ [file join $folder gmc_biquad.spice] \
+            @W@ [dict get $cell tail_w] @L@ [dict get $cell tail_l]] {
 .include @FILE@
-.param itail = 17u
+.param itail = 20u
 iref   vdd   nbias {itail}
-xr1    nbias nbias vss vss sg13_lv_nmos w=10u l=2u ng=1
-xr2    nbias nbias vss vss sg13_lv_nmos w=10u l=2u ng=1
-xdut   inp inn outp outn cmfb nbias vdd vss gm_cell
+xr1    nbias nbias vss vss sg13_lv_nmos w=@W@u l=@L@u ng=1
+xr2    nbias nbias vss vss sg13_lv_nmos w=@W@u l=@L@u ng=1
+xdut   inp inn outp outn cmfb cmfb nbias vdd vss gm_cell
 }] \
-    tails   {xt1 xt2} \
-    devices [concat [devices x nmos {a1 a2 b1 b2 t1 t2}] [devices x pmos {c1 c2 d1 d2}]] \
-    control itail nominal 17e-6 range {2e-6 80e-6} fixed {}]
+        tails   {xt1 xt2} \
+        devices [concat [devices x nmos {a1 a2 b1 b2 t1 t2}] \
+            [devices x pmos {c1 c2 d1 d2 e1 e2 f1 f2}]] \
+        control itail nominal [dict get $sizes figures tail_current@tt value] \
+        range   {2e-6 80e-6} fixed {}]
+}
+
+set candidates [dict create]
+dict set candidates plain [plain_candidate]
 
 dict set candidates triode [dict create \
     about   "triode MOS degeneration at vtune, fixed split tails" \
@@ -194,6 +214,9 @@ proc run_candidate {name} {
         fail "unknown candidate $name, known: [dict keys $candidates]"
     }
     set candidate [dict get $candidates $name]
+    if {[dict exists $candidate missing]} {
+        fail "$name: [dict get $candidate missing]"
+    }
     set folder [file join $runs $name]
     file delete -force $folder
     file mkdir $folder

@@ -272,7 +272,7 @@ test prepare-settings {corner, temperature and parameters are rewritten} -body {
         [regexp -line {^\.temp 125$} $text] \
         [regexp -line {^\.param vdd   = 1\.08$} $text] \
         [regexp -line {^\.param vtune = 0\.69$} $text] \
-        [regexp -line "^\\.include [file join $root templates gm_cell.spice]\$" $text]
+        [regexp -line "^\\.include [file join $root build gmc_biquad gmc_biquad.spice]\$" $text]
 } -result {1 1 1 1 1 1}
 
 test prepare-capacitor-corner {the cap corner rewrites the cornerCAP section} -body {

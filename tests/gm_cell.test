@@ -12,9 +12,11 @@ package require orpine::ngspice
 package require orpine::measure
 package require orpine::cellbench
 package require orpine::spec
+package require orpine::sizes
 
 set benches [file join $root benches]
 set runs    [file join $root build tests gm_cell]
+set written [file join $root build gmc_biquad]
 
 # ------------------------------------------------------------------------------
 # Corners and targets
@@ -29,9 +31,8 @@ set corners [dict filter [orpine::spec::corners $spec] script {name corner} {
 set vcm     [dict get $spec supply vcm]
 set ibias   [dict get $spec supply ibias]
 
-# Gm of the reference cell at tt; every corner is trimmed to it times the
-# cap_cmim corner, as the filter trims f0.
-set gm_target_us   80.0
+# Every corner is trimmed to the Gm that the sizer predicts for it, which
+# already holds the cap_cmim corner, as the filter trims f0.
 set vtune_range    [dict get $spec tuning vtune]
 set tune_margin    0.10
 set secant_min     0.95
@@ -40,6 +41,8 @@ set gain_min_db    34.0
 set gain_error_db  0.35
 set tune_low_max   0.769
 set tune_high_min  1.429
+set tail_tolerance 0.05
+set gm_tolerance   0.03
 
 # block estimate: DR row with a 0.5 dB margin, supply row, and the currents of
 # the parts that are not drawn yet (two common-mode loops of 8 uA and the bias
@@ -53,7 +56,38 @@ set pending_ua     [expr {16.0 + 1e6 * [dict get $spec supply ibias]}]
 # stage, works below VDSsat by design and is left out.
 set devices {
     xa1 nmos xa2 nmos xb1 nmos xb2 nmos xc1 pmos xc2 pmos xd1 pmos xd2 pmos
-    xt1 nmos xt2 nmos xn0a nmos xn1 nmos xmv nmos xp1 pmos xp2 pmos xnb nmos
+    xe1 pmos xe2 pmos xf1 pmos xf2 pmos xt1 nmos xt2 nmos
+    xn0a nmos xn1 nmos xmv nmos xp1 pmos xp2 pmos xnb nmos
+}
+
+# ------------------------------------------------------------------------------
+# Sizes and netlist of the sizer
+# ------------------------------------------------------------------------------
+
+# Every run of the cell asks for both files first, so that without them each
+# case that needs the cell fails with the reason instead of passing unrun.
+proc sizer_outputs {} {
+    global written
+    if {![info exists ::sizes]} {
+        foreach name {sizes.tcl gmc_biquad.spice} {
+            set path [file join $written $name]
+            if {![file isfile $path]} {
+                error "[orpine::sizes::project_path $path] is missing; make write\
+                    builds it from the tables of make char"
+            }
+        }
+        set ::sizes [orpine::sizes::read [file join $written sizes.tcl]]
+    }
+    return $::sizes
+}
+
+proc predicted {name corner} {
+    set figures [dict get [sizer_outputs] figures]
+    if {![dict exists $figures $name@$corner]} {
+        error "[orpine::sizes::project_path [file join $::written sizes.tcl]] holds no\
+            figure $name@$corner"
+    }
+    return [dict get $figures $name@$corner value]
 }
 
 # ------------------------------------------------------------------------------
@@ -62,6 +96,7 @@ set devices {
 
 proc simulate {corner vtune bench settings folder} {
     global benches corners vcm ibias
+    sizer_outputs
     set all [concat [dict remove [dict get $corners $corner] cap] \
         [list vtune $vtune vcm $vcm ibias $ibias] $settings]
     set text [orpine::ngspice::prepare [file join $benches $bench.sp] $all]
@@ -74,29 +109,81 @@ proc small_signal_gm {corner folder vtune} {
     return [orpine::ngspice::figure $results gm_small_us]
 }
 
-proc capacitor_ratio {corner} {
-    global benches corners runs
-    foreach name [list tt $corner] {
-        set text [orpine::ngspice::prepare [file join $benches cap_unit.sp] \
-            [list cap [dict get $corners $name cap]]]
-        set results [orpine::ngspice::run $text [file join $runs cap $name] -name cap_unit \
-            -expect c_ff]
-        set capacitance($name) [dict get $results c_ff]
+# The written gm_cell alone, its tail forced to itail and its outputs held at
+# vcm. bnb sets nbias so that the current out of the cell's vss pin, which is
+# the tail current, is itail.
+set plain_deck {gm_cell at a forced tail current with its outputs held at vcm
+* ------------------------------------------------------------------------------
+* gm_cell_plain.sp: gm_cell operating point and Gm at a set tail
+* ------------------------------------------------------------------------------
+
+.param vdd   = 1.2
+.param vcm   = 0.7
+.param itail = 20u
+
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+
+vdd    vdd   0     {vdd}
+vss    vss   0     0
+vinp   inp   0     dc {vcm} ac 0.5
+vinn   inn   0     dc {vcm} ac 0.5 180
+
+.include ../build/gmc_biquad/gmc_biquad.spice
+xdut   inp inn outp outn cmfb cmfb nbias vdd vcell gm_cell
+vtail  vcell vss   0
+
+voutp  outp  0     {vcm}
+voutn  outn  0     {vcm}
+bcm    cmfb  0     v = min(max({vdd/2} + 1e7*(i(voutp) + i(voutn)), 0), {vdd})
+bnb    nbias 0     v = min(max(0.5 + 1e9*({itail} - i(vtail)), 0), {vdd})
+
+.control
+op
+let i_tail_ua = 1e6*(@n.xdut.xt1.nsg13_lv_nmos[ids] + @n.xdut.xt2.nsg13_lv_nmos[ids])
+print i_tail_ua
+ac lin 1 1k 1k
+let gm_plain_us = 1e6*mag(i(voutp) - i(voutn))/2
+print gm_plain_us
+.endc
+
+.end
+}
+
+# Tail current and Gm of the plain run at the tail current that the sizer
+# predicts for the corner
+proc plain_point {corner} {
+    global benches corners vcm plain_deck runs
+    if {![info exists ::plains]} {
+        set ::plains [dict create]
     }
-    return [expr {$capacitance($corner) / $capacitance(tt)}]
+    if {![dict exists $::plains $corner]} {
+        sizer_outputs
+        set itail [predicted tail_current $corner]
+        set settings [concat [dict remove [dict get $corners $corner] cap res] \
+            [list vcm $vcm itail $itail]]
+        set text [orpine::ngspice::prepare_text $plain_deck $benches $settings gm_cell_plain.sp]
+        set folder [file join $runs plain $corner]
+        set results [orpine::ngspice::run $text $folder -name gm_cell_plain \
+            -expect {i_tail_ua gm_plain_us}]
+        orpine::ngspice::check_temperature [file join $folder gm_cell_plain.log] \
+            [dict get $corners $corner temp]
+        dict set ::plains $corner $results
+    }
+    return [dict get $::plains $corner]
 }
 
 # The trim at each corner is made once and shared by the tests below, so a
 # failed run fails every test that needs it.
 proc corner_trim {corner} {
-    global runs gm_target_us vtune_range devices corners
+    global runs vtune_range devices corners
     if {![info exists ::trims]} {
         set ::trims [dict create]
     }
     if {![dict exists $::trims $corner]} {
         set folder [file join $runs $corner]
         file delete -force $folder
-        set target [expr {$gm_target_us * [capacitor_ratio $corner]}]
+        set target [expr {1e6 * [predicted gm $corner]}]
         set found [orpine::cellcheck::bisect [list small_signal_gm $corner [file join $folder trim]] \
             {*}$vtune_range $target -tolerance 0.001 -steps 30]
         set vtune [dict get $found value]
@@ -117,6 +204,20 @@ proc corner_trim {corner} {
             [dict get $point gain_db] [dict get $point xi] $margin $device \
             [expr {[dict get $point end_gm_us 0] / $target}] \
             [expr {[dict get $point end_gm_us 1] / $target}]]
+
+        # against the sizer
+        set tail_ua [expr {1e6 * [predicted tail_current $corner]}]
+        set plain [plain_point $corner]
+        dict set point predicted_tail_ua $tail_ua
+        puts [format "gm_cell %s against the sizer: trimmed tail %.2f uA for %.2f uA\
+            predicted (%+.1f %%), Gm %.2f uS for %.2f uS (%+.2f %%); at the predicted\
+            tail the plain run gives %.2f uA and Gm %.2f uS (%+.1f %%)" \
+            $corner [dict get $point i_cell_ua] $tail_ua \
+            [expr {100 * [orpine::cellcheck::relative_error [dict get $point i_cell_ua] $tail_ua]}] \
+            [dict get $point gm_small_us] $target \
+            [expr {100 * [orpine::cellcheck::relative_error [dict get $point gm_small_us] $target]}] \
+            [dict get $plain i_tail_ua] [dict get $plain gm_plain_us] \
+            [expr {100 * [orpine::cellcheck::relative_error [dict get $plain gm_plain_us] $target]}]]
         dict set ::trims $corner $point
     }
     return [dict get $::trims $corner]
@@ -222,6 +323,23 @@ test gm_cell-tt-gm-hand {AC Gm at the tt trim agrees with the op hand calculatio
     orpine::cellcheck::within [dict get $results gm_us] $gm_hand 0.01
 } -result 1
 
+# Second source of the table prediction: the trim at the predicted Gm draws
+# the predicted tail, and the predicted tail gives the predicted Gm.
+test gm_cell-tt-predicted-tail {the tt trim draws the tail current that the sizer predicts within 5 %} -body {
+    set point [corner_trim tt]
+    set current [dict get $point i_cell_ua]
+    set expected [dict get $point predicted_tail_ua]
+    verdict [orpine::cellcheck::within $current $expected $tail_tolerance] \
+        [format "tail %.2f uA for %.2f uA predicted" $current $expected]
+} -result ok
+
+test gm_cell-tt-predicted-gm {at the predicted tail current the written cell gives the predicted Gm within 3 %} -body {
+    set gm [dict get [plain_point tt] gm_plain_us]
+    set expected [expr {1e6 * [predicted gm tt]}]
+    verdict [orpine::cellcheck::within $gm $expected $gm_tolerance] \
+        [format "Gm %.2f uS for %.2f uS predicted" $gm $expected]
+} -result ok
+
 test gm_cell-tt-tune-low {f0 at the lowest vtune is at most 0.769 of the tt trim} -body {
     set ratio [expr {[dict get [tune_end low] gm_small_us] / [dict get [corner_trim tt] gm_small_us]}]
     verdict [orpine::measure::at_most $ratio $tune_low_max] [format "ratio %.3f" $ratio]
@@ -242,7 +360,7 @@ foreach end {low high} {
 }
 
 # ------------------------------------------------------------------------------
-# Every locked corner, trimmed to the tt Gm
+# Every locked corner, trimmed to its predicted Gm
 # ------------------------------------------------------------------------------
 
 foreach corner [dict keys $corners] {

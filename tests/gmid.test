@@ -39,15 +39,15 @@ proc build {corner type} {
     return $path
 }
 
-# Rewrites a table through a script over its rows, each a list of the eleven
-# columns, keeping only the slices at the given L and VDS.
-proc rewrite {source target l vds script} {
+# Rewrites a table through a script over its rows, each a list of its
+# columns, keeping only the slices at the given lengths and VDS.
+proc rewrite {source target lengths vds script} {
     set file [orpine::tables::read $source]
     set lines [split [dict get $file body] \n]
     set rows {}
     foreach line [lrange $lines 1 end] {
         set row [split $line ,]
-        if {[lindex $row 0] == $l && [lindex $row 1] == $vds} {
+        if {[lsearch -exact -real $lengths [lindex $row 0]] >= 0 && [lindex $row 1] == $vds} {
             lappend rows $row
         }
     }
@@ -70,7 +70,7 @@ proc scale_columns {rows factors} {
 # Columns of point that lie outside the span of the same column in a and b
 proc outside {point a b} {
     set names {}
-    foreach name {vgs id_w gm_id gds_id vdsat vth cgg_w ft} {
+    foreach name {vgs id_w gm_id gds_id vdsat vth cgg_w ft cdd_w} {
         set value [dict get $point $name]
         set low  [expr {min([dict get $a $name], [dict get $b $name])}]
         set high [expr {max([dict get $a $name], [dict get $b $name])}]
@@ -148,26 +148,41 @@ test grid-axes {the grid holds the required lengths, drains and bulks} -body {
         }
     }
     list $missing [dict get $grid vsb] [dict get [orpine::gmid::grid pmos] vsb]
-} -result {{} {0 0.2 0.4} 0}
+} -result {{} {0 0.2 0.4 0.6} 0}
 
-test grid-template-lengths {every length of gm_cell and tune_gen is on the grid} -body {
-    set lengths {}
-    foreach name {gm_cell.spice tune_gen.spice} {
-        set channel [open [file join $root templates $name] r]
-        foreach {- length} [regexp -all -inline {\ml=([0-9.]+)u\M} [read $channel]] {
-            lappend lengths $length
-        }
-        close $channel
+test grid-template-lengths {every length of the written cells is on the grid} -body {
+    set path [file join $root build gmc_biquad gmc_biquad.spice]
+    if {![file isfile $path]} {
+        error "build/gmc_biquad/gmc_biquad.spice is missing; make write builds it"
     }
-    set lengths [lsort -real -unique $lengths]
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # MOS instances by subcircuit
+    set cell ""
+    set count 0
     set off {}
-    foreach length $lengths {
-        if {[lsearch -exact -real [dict get [orpine::gmid::grid] l] [scan ${length}e-6 %g]] < 0} {
-            lappend off $length
+    foreach line $lines {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
+            set cell $name
+            continue
+        }
+        if {![regexp {^x(\S+)\s.*\msg13_lv_([np]mos)\s.*\ml=([0-9.]+)u\M} $line -> \
+                instance type length]} {
+            continue
+        }
+        incr count
+        if {[lsearch -exact -real [dict get [orpine::gmid::grid $type] l] \
+                [scan ${length}e-6 %g]] < 0} {
+            lappend off "$cell x$instance l=${length}u"
         }
     }
-    list $lengths $off
-} -result {{2 2.7 3 4 8 10} {}}
+    if {$count == 0} {
+        error "build/gmc_biquad/gmc_biquad.spice holds no MOS instance"
+    }
+    set off
+} -result {}
 
 test grid-bad-type {grid refuses an unknown type} -body {
     orpine::gmid::grid cmos
@@ -180,7 +195,7 @@ test grid-bad-type {grid refuses an unknown type} -body {
 test sweep-good {a wrdata file of three points is read} -body {
     set rows [orpine::gmid::ReadSweep [file join $cases sweep_good.txt] nmos 3]
     list [llength $rows] [llength [lindex $rows 0]] [lindex $rows 2 0]
-} -result {3 13 0.01}
+} -result {3 15 0.01}
 
 test sweep-short {a file with fewer points than the sweep is an error} -body {
     orpine::gmid::ReadSweep [file join $cases sweep_short.txt] nmos 3
@@ -196,7 +211,7 @@ test sweep-garbled {a letter in a number is an error} -body {
 
 test sweep-short-line {a line missing a field is an error} -body {
     orpine::gmid::ReadSweep [file join $cases sweep_short_line.txt] nmos 3
-} -returnCodes error -match glob -result {*sweep_short_line.txt: line 4 has 12 fields, needs 13}
+} -returnCodes error -match glob -result {*sweep_short_line.txt: line 4 has 14 fields, needs 15}
 
 test sweep-header {a header without the gds vector is an error} -body {
     orpine::gmid::ReadSweep [file join $cases sweep_header.txt] nmos 3
@@ -355,7 +370,7 @@ test check-vsb-swapped {a table with VSB 0.4 read as 0 fails} -body {
             dict lappend blocks [lindex $row 2] $row
         }
         set swapped {}
-        foreach {label from} {0 0.4 0.2 0.2 0.4 0} {
+        foreach {label from} {0 0.4 0.2 0.2 0.4 0 0.6 0.6} {
             foreach row [dict get $blocks $from] {
                 lappend swapped [lreplace $row 2 2 $label]
             }
@@ -370,6 +385,97 @@ test check-wrong-type {an nmos table is refused by the pmos check} -body {
 } -returnCodes error -match glob -result {*gmid_nmos.csv: holds a nmos table, not pmos}
 
 # ------------------------------------------------------------------------------
+# Second source between grid lengths
+# ------------------------------------------------------------------------------
+
+# The table at a length between two grid lengths against a gate sweep of one
+# device at that length, both at the same gm/ID: ID/W and gm within 0.5 %,
+# VGS within 1 mV. A straight line in log(L) through ID/W runs about 2 % high
+# halfway from 4 to 6 um and 1 % from 2 to 2.7 um, so it fails.
+set length_points {
+    nmos-5um    nmos 5e-6    0.3  0.4 18
+    nmos-2.35um nmos 2.35e-6 0.3  0.4 18
+    pmos-5um    pmos 5e-6    0.45 0   10
+}
+foreach {name type l vds vsb gm_id} $length_points {
+    test length-$name "the tt $type table at L $l m agrees with a gate sweep at that length" -body {
+        set table $tables(tt,$type)
+        set result [orpine::gmid::check_length [settings tt] $type $table \
+            [file join $runs length_$name] $l $vds $vsb $gm_id]
+        lassign $result id_w_table id_w_found gm_table gm_found vgs_table vgs_found
+
+        # The old interpolation, a straight line in log(L) through ID/W
+        set axis [dict get $table axes l]
+        set index [lsearch -bisect -real $axis $l]
+        set low  [lindex $axis $index]
+        set high [lindex $axis $index+1]
+        set fraction [expr {log($l / $low) / log($high / $low)}]
+        set linear [expr {(1 - $fraction) * [dict get [orpine::gmid::lookup $table gm_id $gm_id $low $vds $vsb] id_w]
+            + $fraction * [dict get [orpine::gmid::lookup $table gm_id $gm_id $high $vds $vsb] id_w]}]
+        set linear_error [expr {$linear / $id_w_found - 1}]
+        puts [format "gmid tt %s L %g um, VDS %g V, VSB %g V, gm/ID %g: ID/W %+.3f %%, gm %+.3f %%,\
+            VGS %+.3f mV against the sweep; straight ID/W %+.3f %%" $type [expr {$l * 1e6}] \
+            $vds $vsb $gm_id [expr {100 * ($id_w_table / $id_w_found - 1)}] \
+            [expr {100 * ($gm_table / $gm_found - 1)}] [expr {1e3 * ($vgs_table - $vgs_found)}] \
+            [expr {100 * $linear_error}]]
+        expr {abs($linear_error) > $orpine::gmid::length_tolerance}
+    } -result 1
+}
+
+set length_source [file join $runs tt [orpine::gmid::file_name nmos]]
+
+test length-id-just-past {an ID/W column 0.6 % high at 4 and 6 um fails at 5 um} -body {
+    set table [rewrite $length_source [file join $faults length_high.csv] {4e-06 6e-06} 0.3 {
+        scale_columns $rows {4 1.006}
+    }]
+    orpine::gmid::check_length [settings tt] nmos $table [file join $faults run_length_high] \
+        5e-6 0.3 0.4 18
+} -returnCodes error -match glob -result {*length_high.csv: ID/W * from the table and * from the sweep differ by more than 0.5 %*}
+
+test length-id-just-inside {an ID/W column 0.4 % high at 4 and 6 um passes at 5 um} -body {
+    set table [rewrite $length_source [file join $faults length_inside.csv] {4e-06 6e-06} 0.3 {
+        scale_columns $rows {4 1.004}
+    }]
+    llength [orpine::gmid::check_length [settings tt] nmos $table [file join $faults run_length_inside] \
+        5e-6 0.3 0.4 18]
+} -result 6
+
+# The table VGS sits 0.1 mV above the sweep at this point.
+test length-vgs-just-past {a VGS column 1.2 mV high at 4 and 6 um fails at 5 um} -body {
+    set table [rewrite $length_source [file join $faults length_vgs.csv] {4e-06 6e-06} 0.3 {
+        lmap row $rows {lset row 3 [expr {[lindex $row 3] + 0.0012}]}
+    }]
+    orpine::gmid::check_length [settings tt] nmos $table [file join $faults run_length_vgs] \
+        5e-6 0.3 0.4 18
+} -returnCodes error -match glob -result {*length_vgs.csv: VGS * V from the table and * V from the sweep differ by more than 1 mV*}
+
+test length-vgs-just-inside {a VGS column 0.8 mV high at 4 and 6 um passes at 5 um} -body {
+    set table [rewrite $length_source [file join $faults length_vgs_inside.csv] {4e-06 6e-06} 0.3 {
+        lmap row $rows {lset row 3 [expr {[lindex $row 3] + 0.0008}]}
+    }]
+    llength [orpine::gmid::check_length [settings tt] nmos $table [file join $faults run_length_vgs_inside] \
+        5e-6 0.3 0.4 18]
+} -result 6
+
+test length-outside-window {a table VGS 40 mV off leaves the gm/ID outside the gate sweep} -body {
+    set table [rewrite $length_source [file join $faults length_far.csv] {4e-06 6e-06} 0.3 {
+        lmap row $rows {lset row 3 [expr {[lindex $row 3] + 0.04}]}
+    }]
+    orpine::gmid::check_length [settings tt] nmos $table [file join $faults run_length_far] \
+        5e-6 0.3 0.4 18
+} -returnCodes error -match glob -result {*point_sweep.txt: gm/ID 18 is not met within 0.03 V of VGS * V}
+
+test length-wrong-type {a pmos table is refused by the nmos length check} -body {
+    orpine::gmid::check_length [settings tt] nmos $tables(tt,pmos) [file join $faults run_length_type] \
+        5e-6 0.3 0 10
+} -returnCodes error -match glob -result {*gmid_pmos.csv: holds a pmos table, not nmos}
+
+test length-bad-process {an unknown process stops the gate sweep before ngspice} -body {
+    orpine::gmid::operating_point [dict replace [settings tt] process xx] nmos 5e-6 0.3 0.4 18 0.28 \
+        [file join $faults run_length_bad]
+} -returnCodes error -result {unknown MOS process corner "xx"}
+
+# ------------------------------------------------------------------------------
 # Lookup at the table edges
 # ------------------------------------------------------------------------------
 
@@ -379,7 +485,7 @@ set edge_cases {
     vds-below   {vgs 0.5 1e-6 0.099 0}      {VDS 0.099 V lies outside the table, *}
     vds-above   {vgs 0.5 1e-6 0.901 0}      {VDS 0.901 V lies outside the table, *}
     vsb-below   {vgs 0.5 1e-6 0.3 -0.001}   {VSB -0.001 V lies outside the table, *}
-    vsb-above   {vgs 0.5 1e-6 0.3 0.401}    {VSB 0.401 V lies outside the table, *}
+    vsb-above   {vgs 0.5 1e-6 0.3 0.601}    {VSB 0.601 V lies outside the table, *}
     vgs-above   {vgs 1.201 1e-6 0.3 0}      {vgs 1.201 lies above the sweep end 1.2 *}
     id-w-above  {id_w 1e4 1e-6 0.3 0}       {id_w 10000.0 lies above the sweep end *}
     key-unknown {vth 0.3 1e-6 0.3 0}        {lookup key "vth" is not one of vgs gm_id id_w}
@@ -402,7 +508,7 @@ test lookup-edges-inside {the first and last grid values are inside} -body {
     set first [lindex [dict get [orpine::gmid::slice $table 0.13e-6 0.1 0] vgs] 0]
     llength [list \
         [orpine::gmid::lookup $table vgs $first 0.13e-6 0.1 0] \
-        [orpine::gmid::lookup $table vgs 1.2 10e-6 0.9 0.4]]
+        [orpine::gmid::lookup $table vgs 1.2 10e-6 0.9 0.6]]
 } -result 2
 
 test lookup-pmos-vsb {the pmos table holds VSB 0 only} -body {
@@ -462,13 +568,25 @@ test lookup-between-l {a length between 2 and 2.7 um lies between them} -body {
         [orpine::gmid::lookup $table vgs 0.4 2.7e-6 0.3 0.4]
 } -result {}
 
-test lookup-log-l {L is interpolated in log(L)} -body {
+# At the geometric mean of two lengths a column interpolated in its
+# logarithm takes the geometric mean of its two values, any other column
+# the arithmetic mean.
+test lookup-log-l {L is interpolated in log(L), ID/W, gds/ID, cgg/W and fT in their logarithms} -body {
     set table $tables(tt,nmos)
-    set a [dict get [orpine::gmid::lookup $table vgs 0.4 2e-6 0.3 0.4] id_w]
-    set b [dict get [orpine::gmid::lookup $table vgs 0.4 2.7e-6 0.3 0.4] id_w]
-    set mean [dict get [orpine::gmid::lookup $table vgs 0.4 [expr {sqrt(2e-6 * 2.7e-6)}] 0.3 0.4] id_w]
-    expr {abs($mean / (($a + $b) / 2) - 1) < 1e-9}
-} -result 1
+    set a [orpine::gmid::lookup $table vgs 0.4 2e-6 0.3 0.4]
+    set b [orpine::gmid::lookup $table vgs 0.4 2.7e-6 0.3 0.4]
+    set middle [orpine::gmid::lookup $table vgs 0.4 [expr {sqrt(2e-6 * 2.7e-6)}] 0.3 0.4]
+    set wrong {}
+    foreach name {id_w gm_id gds_id vdsat vth cgg_w ft cdd_w} {
+        set x [dict get $a $name]
+        set y [dict get $b $name]
+        set mean [expr {$name in {id_w gds_id cgg_w ft} ? sqrt($x * $y) : ($x + $y) / 2}]
+        if {abs([dict get $middle $name] / $mean - 1) > 1e-9} {
+            lappend wrong $name
+        }
+    }
+    set wrong
+} -result {}
 
 test lookup-between-vds {a VDS between 0.2 and 0.3 V lies between them} -body {
     set table $tables(tt,nmos)
@@ -521,7 +639,7 @@ test lookup-on-grid {a lookup on a grid point returns the row of the file} -body
     regexp -line {^2\.7e-06,0\.3,0\.4,0\.4,(.*)$} $text -> rest
     set row [lmap value [split $rest ,] {scan $value %g}]
     set point [orpine::gmid::lookup $tables(tt,nmos) vgs 0.4 2.7e-6 0.3 0.4]
-    set found [lmap name {id_w gm_id gds_id vdsat vth cgg_w ft} {dict get $point $name}]
+    set found [lmap name {id_w gm_id gds_id vdsat vth cgg_w ft cdd_w} {dict get $point $name}]
     set back [orpine::gmid::lookup $tables(tt,nmos) gm_id [lindex $row 1] 2.7e-6 0.3 0.4]
     list [expr {$found == $row}] [dict get $back vgs] [dict get $point l] [dict get $point vsb]
 } -result {1 0.4 2.7e-6 0.4}
@@ -543,9 +661,35 @@ test valid-exact {synthetic values come back exactly} -body {
     # log weights 1/2 in L, 1/2 in VSB, rows 0.1 and 0.2 halved
     set gm_id [expr {((30 + 20) / 2.0 + (29 + 19) / 2.0 + (32 + 22) / 2.0 + (31 + 21) / 2.0) / 4}]
     set vth   [expr {(0.3 + 0.35 + 0.32 + 0.37) / 4}]
+    set cdd_w [expr {((9.5 + 9.6) / 2 + (9.1 + 9.2) / 2 + (9.5 + 9.7) / 2 + (9.1 + 9.3) / 2) / 4 * 1e-10}]
     list [expr {abs([dict get $point gm_id] - $gm_id) < 1e-12}] \
-        [expr {abs([dict get $point vth] - $vth) < 1e-12}]
-} -result {1 1}
+        [expr {abs([dict get $point vth] - $vth) < 1e-12}] \
+        [expr {abs([dict get $point cdd_w] / $cdd_w - 1) < 1e-12}]
+} -result {1 1 1}
+
+test valid-exact-log {ID/W comes back as the hand interpolation in log(L) of log(ID/W)} -body {
+    set table [orpine::gmid::read [file join $cases valid_nmos.csv]]
+    set point [orpine::gmid::lookup $table vgs 0.15 2e-6 0.3 0.2]
+
+    # halfway between the rows of VGS 0.1 and 0.2 V, VSB 0 and 0.4 V
+    set short [expr {((0.01 + 0.1) / 2 + (0.005 + 0.05) / 2) / 2}]
+    set long  [expr {((0.002 + 0.02) / 2 + (0.001 + 0.01) / 2) / 2}]
+    expr {abs([dict get $point id_w] / sqrt($short * $long) - 1) < 1e-12}
+} -result 1
+
+# The line is written at test time, so that it follows the column set.
+test file-negative-gds {a gds/ID that is not positive fails naming the line} -body {
+    set text [read [set channel [open [file join $cases valid_nmos.csv] r]]]
+    close $channel
+    set lines [split $text \n]
+    set fields [split [lindex $lines 4] ,]
+    lset lines 4 [join [lreplace $fields 6 6 -0.5] ,]
+    set path [file join $runs negative_gds.csv]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    orpine::gmid::read $path
+} -returnCodes error -match glob -result {*negative_gds.csv: line 5 has gds_id -0.5 and ft *, needs both positive}
 
 test valid-type {a nmos table read as pmos is refused} -body {
     orpine::gmid::read [file join $cases valid_nmos.csv] pmos
@@ -572,22 +716,24 @@ test peak-tie-branch {below a tied peak the branch falls from the second point} 
 } -result 0.2050
 
 set file_cases {
-    garbled_line.csv     {*garbled_line.csv: line 6 has 7 fields, needs 11}
+    garbled_line.csv     {*garbled_line.csv: line 6 has 7 fields, needs 12}
     no_end_line.csv      {*no_end_line.csv: truncated, no end line}
     dropped_row.csv      {*dropped_row.csv: truncated, 16 lines where the end line counts 17}
     short_slice.csv      {*short_slice.csv: slice at L 1e-6, VDS 0.3, VSB 0.4 (line 8): VGS points differ from the first slice}
     not_a_number.csv     {*not_a_number.csv: line 5 vgs "0.1O" is not a number}
     nan_field.csv        {*nan_field.csv: line 9 gm_id "nan" is not a number}
     out_of_range.csv     {*out_of_range.csv: line 12 cgg_w "1e999" is out of range}
-    extra_field.csv      {*extra_field.csv: line 8 has 12 fields, needs 11}
-    missing_column.csv   {*missing_column.csv: column line is "l,vds,vsb,vgs,id_w,gm_id,gds_id,vdsat,vth,cgg_w", needs *}
+    extra_field.csv      {*extra_field.csv: line 8 has 13 fields, needs 12}
+    missing_column.csv   {*missing_column.csv: column line is "l,vds,vsb,vgs,id_w,gm_id,gds_id,vdsat,vth,cgg_w,cdd_w", needs *}
     other_kind.csv       {*other_kind.csv: holds a noise table, not gmid_nmos or gmid_pmos}
-    negative_current.csv {*negative_current.csv: line 4 has id_w -0.001 and cgg_w 1e-*8, needs both positive}
+    negative_current.csv {*negative_current.csv: line 4 has id_w -0.001, cgg_w 1e-*8 and cdd_w 9.4e-10, needs all positive}
+    negative_cdd.csv     {*negative_cdd.csv: line 4 has id_w 0.001, cgg_w 1e-*8 and cdd_w -9.4e-10, needs all positive}
     gm_id_flat.csv       {*gm_id_flat.csv: slice at L 1e-6, VDS 0.3, VSB 0.0 (line 4): gm/ID above its peak not falling (20.0 then 20.0)}
     peak_at_end.csv      {*peak_at_end.csv: slice at L 4e-6, VDS 0.3, VSB 0.0 (line 12): gm/ID peaks at the sweep end}
     id_w_falling.csv     {*id_w_falling.csv: slice at L 1e-6, VDS 0.3, VSB 0.4 (line 8): id_w not rising (0.005 then 0.004)}
     missing_slice.csv    {*missing_slice.csv: 3 slices do not fill the grid of 2 L by 1 VDS by 2 VSB}
     slice_order.csv      {*slice_order.csv: slice 1 is at L, VDS, VSB 4e-6 0.3 0.0, needs 1e-6 0.3 0.0}
+    cdd_w_garbled.csv    {*cdd_w_garbled.csv: line 10 cdd_w "9.2e-1O" is not a number}
     no_such_table.csv    {*no_such_table.csv: table not found}
 }
 foreach {file message} $file_cases {
@@ -758,12 +904,13 @@ foreach corner $corners {
 # Leakage cut
 # ------------------------------------------------------------------------------
 
-# Rows as run builds them: position, ids, five fields, gm at index 6, cgg last
+# Rows as run builds them: position, ids, four fields, gm at index 6, cdd
+# before cgg, cgg last
 proc leak_slice {points} {
     set slice {}
     set position 0
     foreach {ids gm cgg} $points {
-        lappend slice [list $position $ids 1e-6 0.3 0 0.0 $gm 1e-9 0.3 0.1 $cgg]
+        lappend slice [list $position $ids 1e-6 0.3 0 0.0 $gm 1e-9 0.3 0.1 1e-14 $cgg]
         incr position
     }
     return $slice

@@ -221,7 +221,7 @@ foreach corner $corners {
             }
             list [dict get $table kind] [dict get $table type] [dict get $table corner] \
                 [llength [dict get $table rows]] [lsort -unique $starts] [lsort -unique $ends]
-        } -result [list noise_$type $type $corner [dict get {nmos 3960 pmos 1320} $type] 1 1]
+        } -result [list noise_$type $type $corner [dict get {nmos 5280 pmos 1320} $type] 1 1]
     }
     if {[info exists seconds($corner,nmos)] && [info exists seconds($corner,pmos)]} {
         puts [format "noise %s run: nmos %.2f s, pmos %.2f s" $corner \
@@ -467,8 +467,8 @@ set edge_cases {
     l-above    {15 10.01 0.3}       {L 10.01 um lies outside the table, 0.13 to 10* um}
     vds-below  {15 2.7 0.099}       {VDS 0.099 V lies outside the table, 0.1 to 0.9 V}
     vds-above  {15 2.7 0.901}       {VDS 0.901 V lies outside the table, 0.1 to 0.9 V}
-    vsb-below  {15 2.7 0.3 -0.001}  {VSB -0.001 V lies outside the table, 0* to 0.4 V}
-    vsb-above  {15 2.7 0.3 0.401}   {VSB 0.401 V lies outside the table, 0* to 0.4 V}
+    vsb-below  {15 2.7 0.3 -0.001}  {VSB -0.001 V lies outside the table, 0* to 0.6 V}
+    vsb-above  {15 2.7 0.3 0.601}   {VSB 0.601 V lies outside the table, 0* to 0.6 V}
     gm-id-bad  {15x 2.7 0.3}        {gm/ID "15x" is not a number}
     vsb-bad    {15 2.7 0.3 0.4x}    {VSB "0.4x" is not a number}
 }
@@ -546,6 +546,44 @@ foreach {name middle low high} $between_cases {
     } -result {1 1}
 }
 
+test noise-lookup-branches {every curve of the grid has its falling branch indexed at read time} -body {
+    lmap type {nmos pmos} {
+        set bulks [dict get $orpine::noise::bulks $type]
+        list [expr {[llength [dict get $tables(tt,$type) branches]] == [llength $orpine::noise::lengths]
+                * [llength $orpine::noise::drains] * [llength $bulks]}] \
+            [expr {[dict get $tables(tt,$type) axes vsb] == [lmap vsb $bulks {expr {double($vsb)}}]}]
+    }
+} -result {{1 1} {1 1}}
+
+test noise-lookup-branch-off-grid {a branch off the grid is refused} -body {
+    orpine::noise::Branch $tables(tt,nmos) 2.5 0.3
+} -returnCodes error -match glob -result {*noise_nmos.csv: no curve at L 2.5 um, VDS 0.3 V, VSB 0 V}
+
+test noise-lookup-not-a-table {a dict without the index is refused} -body {
+    orpine::noise::lookup [dict create rows {} columns {}] 15 2.7 0.3
+} -returnCodes error -result {not a noise table}
+
+# ID/W against a gate sweep of one device at L 5 um, between the grid lengths
+# 4 and 6 um, at the pair's gm/ID. The interpolation between two gate rows of
+# 50 mV costs about 1 % at every length, a straight line in log(L) through
+# ID/W 2 % more.
+test noise-lookup-length-id-w {the tt nmos ID/W at L 5 um lies within 1.5 % of a gate sweep} -body {
+    set table $tables(tt,nmos)
+    set point [orpine::noise::lookup $table 18 5 0.3 0.4]
+    set found [orpine::gmid::operating_point [settings tt] nmos 5e-6 0.3 0.4 18 \
+        [dict get $point vgs] [file join $runs length_5um]]
+    set id_w [expr {[dict get $found id] / $orpine::noise::width}]
+    set fraction [expr {log(5 / 4.0) / log(6 / 4.0)}]
+    set linear [expr {(1 - $fraction) * [dict get [orpine::noise::lookup $table 18 4 0.3 0.4] id_w]
+        + $fraction * [dict get [orpine::noise::lookup $table 18 6 0.3 0.4] id_w]}]
+    set error [expr {[dict get $point id_w] / $id_w - 1}]
+    set linear_error [expr {$linear / $id_w - 1}]
+    puts [format "noise tt nmos L 5 um, VDS 0.3 V, VSB 0.4 V, gm/ID 18: ID/W %+.3f %%,\
+        VGS %+.2f mV against the sweep; straight ID/W %+.3f %%" [expr {100 * $error}] \
+        [expr {1e3 * ([dict get $point vgs] - [dict get $found vgs])}] [expr {100 * $linear_error}]]
+    list [expr {abs($error) < 0.015}] [expr {abs($linear_error) < 0.015}]
+} -result {1 0}
+
 test noise-lookup-on-grid {a grid point returns its row} -body {
     set point [lindex [curve $tables(tt,nmos) 2.7 0.3] 5]
     set found [orpine::noise::lookup $tables(tt,nmos) [dict get $point gm_id] 2.7 0.3]
@@ -587,8 +625,8 @@ test noise-valid-log-length {L 2.5 um lies log(2.5) / log(4) of the way from 1 u
 
 test noise-valid-edge-tolerance {a VSB 3e-10 V past the table's last value is taken as on it} -body {
     set table $tables(tt,nmos)
-    expr {[dict get [orpine::noise::lookup $table 18 2.7 0.3 0.4000000003] gamma]
-        == [dict get [orpine::noise::lookup $table 18 2.7 0.3 0.4] gamma]}
+    expr {[dict get [orpine::noise::lookup $table 18 2.7 0.3 0.6000000003] gamma]
+        == [dict get [orpine::noise::lookup $table 18 2.7 0.3 0.6] gamma]}
 } -result 1
 
 test noise-valid-peak-tie {two equal greatest gm/ID points start the branch at the later one} -body {

@@ -184,6 +184,6 @@ test report-unit-ratio-no-tt {a spec without a tt corner stops the passives rows
 
 test report-markdown-no-tables {the markdown stops naming the table when a folder holds none} -body {
     orpine::report::markdown $biquad spec/gmc_biquad.tcl v-test [file join $root build tests report no_tables]
-} -returnCodes error -match glob -result {*no_tables/tt/gmid_nmos.csv: table not found}
+} -returnCodes error -match glob -result {*no_tables/tt/gmid_nmos.csv: table not found, build the tables with bin/orpine-sizer*characterise SPEC (or make char)}
 
 cleanupTests

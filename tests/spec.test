@@ -329,8 +329,14 @@ set limit_cases [list \
         "    f0                1.59e6" "    f0                100e6" "    f0                100.1e6" \
         filter.f0 {"    noise_band        {100 15.9e6}" "    noise_band        {100 1e9}"} \
     vcm $biquad \
-        "    vcm     0.7" "    vcm     1.1999999" "    vcm     1.2" \
+        "    vcm             0.7" "    vcm             1.1999999" "    vcm             1.2" \
         supply.vcm {} \
+    ibias_tolerance $biquad \
+        "    ibias_tolerance 0.10" "    ibias_tolerance 0" "    ibias_tolerance -0.001" \
+        supply.ibias_tolerance {} \
+    ibias_tolerance_high $biquad \
+        "    ibias_tolerance 0.10" "    ibias_tolerance 0.4999" "    ibias_tolerance 0.5" \
+        supply.ibias_tolerance {} \
     q $biquad \
         "    q                 0.7071" "    q                 0.1" "    q                 0.0999" \
         filter.q {} \

@@ -56,11 +56,22 @@ proc ::orpine::char::TableKind {kind type} {
 
 # The text of the package that builds a table and of every project package
 # it requires. It goes into the hash, because the fits, their limits and the
-# constants are set there, outside the deck.
+# constants are set there, outside the deck. The files are read again only
+# when one of them has changed its size or modification time.
 proc ::orpine::char::SourceText {kind} {
     variable folder
+    variable sources
+    set key [list $folder $kind]
+    if {[info exists sources($key)]} {
+        lassign $sources($key) stamps text
+        if {[Stamps [dict keys $stamps]] eq $stamps} {
+            return $text
+        }
+    }
+
     set pending [list $kind]
     set seen {}
+    set paths {}
     set text ""
     while {[llength $pending] > 0} {
         set pending [lassign $pending name]
@@ -75,12 +86,25 @@ proc ::orpine::char::SourceText {kind} {
         set channel [open $path r]
         set source [read $channel]
         close $channel
+        lappend paths $path
         append text "--- $name.tcl\n" $source
         foreach {line required} [regexp -all -inline -line {^\s*package\s+require\s+orpine::(\w+)} $source] {
             lappend pending $required
         }
     }
+    set sources($key) [list [Stamps $paths] $text]
     return $text
+}
+
+proc ::orpine::char::Stamps {paths} {
+    set stamps [dict create]
+    foreach path $paths {
+        if {[catch {list [file mtime $path] [file size $path]} stamp]} {
+            set stamp missing
+        }
+        dict set stamps $path $stamp
+    }
+    return $stamps
 }
 
 # Hash of one corner table from its deck, its package sources and the kit
@@ -100,19 +124,65 @@ proc ::orpine::char::Reusable {path table corner hash} {
         && [dict get $found hash] eq $hash}
 }
 
+proc ::orpine::char::Reader {kind} {
+    package require orpine::$kind
+    return ::orpine::${kind}::read
+}
+
+# The hint of a missing table names the command that builds the tables.
+proc ::orpine::char::Missing {path folder} {
+    if {[file exists $path]} {
+        return
+    }
+    set command "bin/orpine-sizer characterise SPEC"
+    if {[file normalize $folder] ne [file normalize [file join build char]]} {
+        set command "bin/orpine-sizer --char $folder characterise SPEC"
+    }
+    error "$path: table not found, build the tables with $command (or make char)"
+}
+
+# The value of a table's reader, read, checked and parsed once per process.
+# A value is kept per path, kind and type and serves while the file keeps
+# its size, modification time and header line. Otherwise the parsed form
+# beside the table is taken when it was made from this very file, and the
+# table is parsed and its parsed form written again when it was not.
+proc ::orpine::char::Parsed {path kind type reader} {
+    variable loaded
+
+    set channel [open $path r]
+    set line [gets $channel]
+    close $channel
+    set stamp [list [file mtime $path] [file size $path] $line]
+    set key [list [file normalize $path] $kind $type]
+    if {[info exists loaded($key)] && [lindex $loaded($key) 0] eq $stamp} {
+        return [lindex $loaded($key) 1]
+    }
+
+    if {[catch {::orpine::tables::read_parsed $path} value]} {
+        set value [{*}$reader $path]
+
+        # A folder that cannot take the parsed form costs a parse per process.
+        catch {::orpine::tables::write_parsed $path $value}
+    } elseif {[dict exists $value path]} {
+        dict set value path $path
+    }
+    set loaded($key) [list $stamp $value]
+    return $value
+}
+
 # Reads a corner table for a later stage. A missing, garbled or truncated
 # table, or one whose hash no longer matches its deck and the kit, stops it.
 proc ::orpine::char::load_table {spec folder corner kind type} {
     set path [table_path $folder $corner $kind $type]
-    set table [::orpine::tables::read $path [TableKind $kind $type]]
-    if {[dict get $table corner] ne $corner} {
-        error "$path: holds corner [dict get $table corner], not $corner"
+    Missing $path $folder
+    lassign [::orpine::tables::header $path [TableKind $kind $type]] - found hash
+    if {$found ne $corner} {
+        error "$path: holds corner $found, not $corner"
     }
-    if {[dict get $table hash] ne [table_hash $spec $corner $kind $type]} {
+    if {$hash ne [table_hash $spec $corner $kind $type]} {
         error "$path: hash does not match its deck, its package sources and the kit files, run characterise again"
     }
-    package require orpine::$kind
-    set values [::orpine::${kind}::read $path]
+    set values [Parsed $path $kind $type [Reader $kind]]
 
     # The passives are the one table that holds its temperature.
     if {$kind eq "passives"} {
@@ -133,11 +203,12 @@ proc ::orpine::char::MismatchHash {} {
 
 proc ::orpine::char::load_mismatch {folder {least 2}} {
     set path [file join $folder mismatch.tcl]
-    set table [::orpine::tables::read $path mismatch]
-    if {[dict get $table hash] ne [MismatchHash]} {
+    Missing $path $folder
+    lassign [::orpine::tables::header $path mismatch] - - hash
+    if {$hash ne [MismatchHash]} {
         error "$path: hash does not match its deck, its package sources and the kit files, run characterise again"
     }
-    set coefficients [::orpine::mismatch::read $path]
+    set coefficients [Parsed $path mismatch all [Reader mismatch]]
     dict for {type fit} $coefficients {
         if {[dict get $fit samples] < $least} {
             error "$path: $type holds [dict get $fit samples] samples, $least needed"
@@ -170,6 +241,7 @@ proc ::orpine::char::jobs {spec folder} {
                 corner   $corner \
                 packages [list orpine::$kind] \
                 command  $command \
+                reader   [list ::orpine::${kind}::read] \
                 folder   [file join $folder runs $corner [TableKind $kind $type]] \
                 output   $output \
                 table    [TableKind $kind $type] \
@@ -185,14 +257,15 @@ proc ::orpine::char::sample_jobs {folder samples} {
     set result {}
     for {set index 0} {$index < $samples} {incr index} {
         set seed [expr {$seed_base + $index}]
-        set run [file join $folder runs mismatch [format sample_%04d $index]]
+        set name [format sample_%04d $index]
         lappend result [dict create \
             name     "mismatch sample $index" \
             corner   mismatch \
-            packages {orpine::mismatch} \
+            packages {orpine::mismatch orpine::char} \
             command  [list ::orpine::mismatch::run_sample $seed] \
-            folder   $run \
-            output   [file join $run sample.tcl] \
+            reader   [list ::orpine::char::ReadSample] \
+            folder   [file join $folder runs mismatch $name] \
+            output   [file join $folder samples $name.tcl] \
             table    "" \
             hash     "" \
             reused   0]
@@ -212,15 +285,25 @@ proc ::orpine::char::default_jobs {} {
 }
 
 # Runs each job in a worker process of its own, at most jobs at a time. The
-# command of a job gets its run folder as the last argument. progress is
-# called with each job when it ends. The first failure stops the pool once
-# the running workers are done, and is raised with the job and its folder.
+# command of a job gets its run folder as the last argument, and the reader
+# of a job checks its output. A job that ends well loses its run folder; a
+# failed one keeps it, with the raw ngspice outputs. progress is called with
+# each job when it ends. The first failure stops the pool once the running
+# workers are done, and is raised with the job and its folder.
 proc ::orpine::char::run_jobs {job_list jobs {progress ""}} {
     variable worker
     variable pool
 
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "jobs \"$jobs\" is not a positive whole number"
+    }
+
+    # The run folder goes once the job is done, so the output must lie outside.
+    foreach job $job_list {
+        set folder [file normalize [dict get $job folder]]
+        if {[string first $folder/ [file normalize [dict get $job output]]] == 0} {
+            error "[dict get $job name] writes its output inside its run folder $folder"
+        }
     }
     set pool [dict create queue $job_list running 0 failure "" done 0]
     StartWorkers $jobs $progress
@@ -244,7 +327,7 @@ proc ::orpine::char::StartWorkers {jobs progress} {
 
         set folder [dict get $job folder]
         file delete -force $folder
-        file mkdir $folder
+        file mkdir $folder [file dirname [dict get $job output]]
         set job_file [file join $folder job.tcl]
         set channel [open $job_file w]
         puts $channel $job
@@ -277,6 +360,11 @@ proc ::orpine::char::WorkerOutput {pipe job jobs progress started} {
             dict set pool failure "characterise: [dict get $job name] at [dict get $job corner]\
                 failed in [dict get $job folder]: [lindex $lines end]"
         }
+    } elseif {[catch {file delete -force [dict get $job folder]} message]} {
+        if {[dict get $pool failure] eq ""} {
+            dict set pool failure "characterise: [dict get $job name] at [dict get $job corner]\
+                ended, but its run folder stays: $message"
+        }
     } else {
         dict incr pool done
         dict set job seconds [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -307,6 +395,7 @@ proc ::orpine::char::characterise {spec folder jobs samples {log ""}} {
     foreach job $all {
         if {[dict get $job reused]} {
             incr reused
+            file delete -force [dict get $job folder]
         } else {
             lappend queue $job
         }
@@ -317,6 +406,7 @@ proc ::orpine::char::characterise {spec folder jobs samples {log ""}} {
     set mismatch_reused 0
     if {![catch {load_mismatch $folder $samples}]} {
         set mismatch_reused 1
+        file delete -force [file join $folder runs mismatch]
     } else {
         lappend queue {*}[sample_jobs $folder $samples]
     }
@@ -334,7 +424,11 @@ proc ::orpine::char::characterise {spec folder jobs samples {log ""}} {
     }
     Say $log "characterise: [llength $all] corner tables, $reused reused,\
         [expr {[llength $all] - $reused}] to build, $jobs jobs"
-    run_jobs $queue $jobs [list [namespace current]::CornerDone $log]
+    try {
+        run_jobs $queue $jobs [list [namespace current]::CornerDone $log]
+    } finally {
+        Prune [file join $folder runs]
+    }
 
     # mismatch fit
     if {!$mismatch_reused} {
@@ -346,11 +440,29 @@ proc ::orpine::char::characterise {spec folder jobs samples {log ""}} {
         set fit [::orpine::mismatch::fit $results $samples]
         ::orpine::tables::write $mismatch_path mismatch tt [MismatchHash] \
             [::orpine::mismatch::format_coefficients $fit]
+        ::orpine::tables::write_parsed $mismatch_path [::orpine::mismatch::read $mismatch_path]
+        file delete -force [file join $folder samples]
         Say $log "characterise: wrote $mismatch_path from $samples samples"
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     return [dict create tables [llength $all] reused $reused samples $samples \
         mismatch_reused $mismatch_reused seconds $seconds]
+}
+
+# Empty folders under a run folder go, and so does the folder itself once
+# it is empty.
+proc ::orpine::char::Prune {folder} {
+    if {![file isdirectory $folder]} {
+        return
+    }
+    foreach inner [glob -nocomplain -types d -directory $folder *] {
+        Prune $inner
+    }
+    set entries [concat [glob -nocomplain -directory $folder *] \
+        [glob -nocomplain -directory $folder -types hidden *]]
+    if {[llength [lsearch -all -inline -not -regexp $entries {/\.\.?$}]] == 0} {
+        file delete $folder
+    }
 }
 
 proc ::orpine::char::ReadSample {path} {

@@ -9,20 +9,27 @@ package require orpine::tables
 package provide orpine::gmid 1.0
 
 namespace eval ::orpine::gmid {
-    namespace export deck run read lookup slice grid kind file_name check_point
+    namespace export deck run read lookup slice grid kind file_name check_point \
+        operating_point check_length
 
     variable folder [file dirname [file normalize [info script]]]
 
     # Sweep grid. Every length of gm_cell and tune_gen is on the L axis.
     variable lengths_um  {0.13 0.3 0.5 1 2 2.7 3 4 6 8 10}
     variable drains      {0.1 0.2 0.3 0.45 0.6 0.9}
-    variable bulks       {nmos {0 0.2 0.4} pmos {0}}
+    variable bulks       {nmos {0 0.2 0.4 0.6} pmos {0}}
     variable vgs_first   -0.3
     variable vgs_step    0.005
     variable width_um    10
 
-    variable columns {l vds vsb vgs id_w gm_id gds_id vdsat vth cgg_w ft}
+    variable columns {l vds vsb vgs id_w gm_id gds_id vdsat vth cgg_w ft cdd_w}
     variable keys    {vgs gm_id id_w}
+
+    # Columns interpolated along L in their logarithm. ID/W and gds/ID go
+    # about as 1/L, cgg/W as L and fT as 1/L^2; a straight line in log(L)
+    # through ID/W runs 2 % high halfway from 4 to 6 um. The voltages and
+    # gm/ID stay linear.
+    variable log_columns {id_w gds_id cgg_w ft}
 
     # Second-source points: L (m), VDS, VSB and the gm/ID looked up
     variable check_points {
@@ -31,11 +38,19 @@ namespace eval ::orpine::gmid {
     }
     variable check_tolerance 0.01
 
+    # Gate sweep of operating_point and the limits of check_length
+    variable gate_window      0.03
+    variable gate_step        0.0002
+    variable length_tolerance 0.005
+    variable gate_tolerance   0.001
+
     # PSP operating-point values saved from the sweep, in wrdata order. The
     # PSP cgg is the intrinsic part only; cgsol and cgdol, the gate overlaps
     # to source and drain, are added to it, so that cgg/W and fT hold the
-    # whole gate capacitance that an ac run sees (check_point).
-    variable probes {vgs vds vsb l ids gm gds vth vdss cgg cgsol cgdol}
+    # whole gate capacitance that an ac run sees (check_point). cdd/W holds
+    # what the drain adds to a node: the intrinsic cdd, the junction cjd and
+    # the drain overlap.
+    variable probes {vgs vds vsb l ids gm gds vth vdss cgg cgsol cgdol cdd cjd}
 
     variable largest 1.7976931348623157e308
 }
@@ -318,8 +333,9 @@ proc ::orpine::gmid::run {settings type folder} {
             set slice {}
             foreach row [ReadSweep $path $type $count] {
                 lassign $row sweep vgs vds_device vsb_device l ids gm gds vth vdss \
-                    intrinsic overlap_source overlap_drain
+                    intrinsic overlap_source overlap_drain drain junction
                 set cgg [expr {$intrinsic + $overlap_source + $overlap_drain}]
+                set cdd [expr {$drain + $junction + $overlap_drain}]
                 set vsb [lindex $bulk [expr {$index / $vgs_points}]]
                 set position [expr {$index % $vgs_points}]
                 set scale [expr {$vgs_first + $position * $vgs_step}]
@@ -337,7 +353,7 @@ proc ::orpine::gmid::run {settings type folder} {
                     lappend slices $slice
                     set slice {}
                 }
-                lappend slice [list $position $ids $length $vds $vsb $scale $gm $gds $vth $vdss $cgg]
+                lappend slice [list $position $ids $length $vds $vsb $scale $gm $gds $vth $vdss $cdd $cgg]
             }
             lappend slices $slice
         }
@@ -347,15 +363,15 @@ proc ::orpine::gmid::run {settings type folder} {
     }
 
     # PSP folds the PMOS sign into ids, vth and vdss already.
-    set format [join [concat [lrepeat 4 %.6g] [lrepeat 7 %.7g]] ,]
+    set format [join [concat [lrepeat 4 %.6g] [lrepeat 8 %.7g]] ,]
     set body [join $columns ,]
     foreach slice $slices {
         foreach row [lrange $slice $start end] {
-            lassign $row position ids length vds vsb scale gm gds vth vdss cgg
+            lassign $row position ids length vds vsb scale gm gds vth vdss cdd cgg
             append body \n [format $format $length $vds $vsb $scale \
                 [expr {$ids / $width}] [expr {$gm / $ids}] [expr {$gds / $ids}] \
                 [expr {abs($vdss)}] [expr {abs($vth)}] [expr {$cgg / $width}] \
-                [expr {$gm / ($two_pi * $cgg)}]]
+                [expr {$gm / ($two_pi * $cgg)}] [expr {abs($cdd) / $width}]]
         }
     }
     return $body
@@ -433,9 +449,12 @@ proc ::orpine::gmid::read {path {type ""}} {
             Fields $fields $width "$path: line $number" $columns
         }
         set values [scan $line $format]
-        lassign $values l vds vsb vgs id_w gm_id gds_id vdsat vth cgg_w ft
-        if {$id_w <= 0.0 || $cgg_w <= 0.0} {
-            error "$path: line $number has id_w $id_w and cgg_w $cgg_w, needs both positive"
+        lassign $values l vds vsb vgs id_w gm_id gds_id vdsat vth cgg_w ft cdd_w
+        if {$id_w <= 0.0 || $cgg_w <= 0.0 || $cdd_w <= 0.0} {
+            error "$path: line $number has id_w $id_w, cgg_w $cgg_w and cdd_w $cdd_w, needs all positive"
+        }
+        if {$gds_id <= 0.0 || $ft <= 0.0} {
+            error "$path: line $number has gds_id $gds_id and ft $ft, needs both positive"
         }
         if {[llength $keys] == 0 || $l != $slice_l || $vds != $slice_vds || $vsb != $slice_vsb} {
             set key [list $l $vds $vsb]
@@ -598,9 +617,19 @@ proc ::orpine::gmid::Bracket {axis value name unit {scale linear}} {
     return [list [expr {$index - 1}] [expr {1.0 - $fraction}] $index $fraction]
 }
 
-# The row of one slice, from vgs on, where column key equals value
-proc ::orpine::gmid::SliceLookup {slice key value where} {
+# The slice at indices il, id and is of the table, for a message
+proc ::orpine::gmid::SliceWhere {table il id is} {
+    set axes [dict get $table axes]
+    return [format "L %g m, VDS %g V, VSB %g V in %s" [lindex [dict get $axes l] $il] \
+        [lindex [dict get $axes vds] $id] [lindex [dict get $axes vsb] $is] [dict get $table path]]
+}
+
+# The row of the slice at indices il, id and is, from vgs on, where column
+# key equals value
+proc ::orpine::gmid::SliceLookup {table il id is key value} {
     variable columns
+    lassign [dict get $table count] count_l count_vds count_vsb
+    set slice [lindex [dict get $table slices] [expr {($il * $count_vds + $id) * $count_vsb + $is}]]
     set rows [dict get $slice rows]
     set column [expr {[lsearch -exact $columns $key] - 3}]
     set first 0
@@ -617,12 +646,12 @@ proc ::orpine::gmid::SliceLookup {slice key value where} {
     }
     if {$value > $high} {
         if {$key eq "gm_id"} {
-            error "gm_id $value lies above the peak $high of the slice at $where"
+            error "gm_id $value lies above the peak $high of the slice at [SliceWhere $table $il $id $is]"
         }
-        error "$key $value lies above the sweep end $high of the slice at $where"
+        error "$key $value lies above the sweep end $high of the slice at [SliceWhere $table $il $id $is]"
     }
     if {$value < $low} {
-        error "$key $value lies below the least $key $low of the slice at $where"
+        error "$key $value lies below the least $key $low of the slice at [SliceWhere $table $il $id $is]"
     }
 
     # bisection on the monotonic part
@@ -642,10 +671,12 @@ proc ::orpine::gmid::SliceLookup {slice key value where} {
     }]
 }
 
-# L is interpolated in log(L), VDS, VSB and the sweep linearly.
+# VDS, VSB and the sweep are interpolated linearly, and then L in log(L),
+# with the columns of log_columns in their logarithm.
 proc ::orpine::gmid::lookup {table key value l vds vsb} {
     variable columns
     variable keys
+    variable log_columns
 
     if {$key ni $keys} {
         error "lookup key \"$key\" is not one of $keys"
@@ -664,22 +695,37 @@ proc ::orpine::gmid::lookup {table key value l vds vsb} {
     set vds_points [Bracket [dict get $axes vds] $vds VDS V]
     set vsb_points [Bracket [dict get $axes vsb] $vsb VSB V]
 
-    set sum [lrepeat [expr {[llength $columns] - 3}] 0.0]
+    # VDS and VSB at each length
+    set names [lrange $columns 3 end]
+    set rows {}
     foreach {il wl} $l_points {
+        set sum [lrepeat [llength $names] 0.0]
         foreach {id wd} $vds_points {
             foreach {is ws} $vsb_points {
-                set weight [expr {$wl * $wd * $ws}]
-                set index [expr {($il * $count_vds + $id) * $count_vsb + $is}]
-                set where [format "L %g m, VDS %g V, VSB %g V in %s" \
-                    [lindex [dict get $axes l] $il] [lindex [dict get $axes vds] $id] \
-                    [lindex [dict get $axes vsb] $is] [dict get $table path]]
-                set row [SliceLookup [lindex [dict get $table slices] $index] $key $value $where]
+                set weight [expr {$wd * $ws}]
+                set row [SliceLookup $table $il $id $is $key $value]
                 set sum [lmap total $sum term $row {expr {$total + $weight * $term}}]
             }
         }
+        lappend rows $sum
+    }
+
+    # along L
+    if {[llength $rows] == 1} {
+        set result [lindex $rows 0]
+    } else {
+        lassign $rows low high
+        set fraction [lindex $l_points 3]
+        set result [lmap name $names a $low b $high {
+            if {$name in $log_columns} {
+                expr {exp((1.0 - $fraction) * log($a) + $fraction * log($b))}
+            } else {
+                expr {(1.0 - $fraction) * $a + $fraction * $b}
+            }
+        }]
     }
     set point [dict create l $l vds $vds vsb $vsb]
-    foreach name [lrange $columns 3 end] total $sum {
+    foreach name $names total $result {
         dict set point $name $total
     }
     dict set point $key $value
@@ -791,4 +837,170 @@ print gds_ac
         }
     }
     return [list $id_table $id_op $gm_table $gm_op $gds_table $gds_op $cgg_table $cgg_op]
+}
+
+# ------------------------------------------------------------------------------
+# Second source between grid lengths
+# ------------------------------------------------------------------------------
+
+# VGS, ID and gm of one device at a gm/ID, from a dc sweep of its gate over
+# gate_window either side of vgs in gate_step steps. The terminals sit as in
+# check_point. Returns a dict: vgs id gm, interpolated linearly in gm/ID
+# between the two sweep points around it.
+proc ::orpine::gmid::operating_point {settings type l vds vsb gm_id vgs folder} {
+    variable width_um
+    variable gate_window
+    variable gate_step
+
+    Type $type
+    set length_um [expr {[Number $l L] * 1e6}]
+    set vds   [Number $vds VDS]
+    set vsb   [Number $vsb VSB]
+    set gm_id [Number $gm_id gm/ID]
+    set vgs   [Number $vgs VGS]
+    if {$type eq "nmos"} {
+        set source $vsb
+        set gate   [expr {$vsb + $vgs}]
+        set drain  [expr {$vsb + $vds}]
+        set bulk   0
+        set sense  1.0
+    } else {
+        set source 1.0
+        set gate   [expr {1.0 - $vgs}]
+        set drain  [expr {1.0 - $vds}]
+        set bulk   s
+        set sense  -1.0
+    }
+    set devices [format {
+vs     s  0  %.9g
+vg     g  0  %.9g
+vd     d  0  %.9g
+xm     d  g  s  %s  sg13_lv_%s w=%gu l=%.6gu ng=1} \
+        $source $gate $drain $bulk $type $width_um $length_um]
+    set text [string map [list \
+        @TYPE    $type \
+        @DEVICES [string trim $devices \n] \
+        @FIRST   [format %.9g [expr {$gate - $gate_window}]] \
+        @LAST    [format %.9g [expr {$gate + $gate_window}]] \
+        @STEP    $gate_step \
+        @IDS     [Probe $type ids] \
+        @GM      [Probe $type gm]] {gm/ID operating point of sg13_lv_@TYPE
+* ------------------------------------------------------------------------------
+* gmid_point_@TYPE.sp: gate sweep of one device around a gm/ID
+* ------------------------------------------------------------------------------
+
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+
+@DEVICES
+
+.control
+set wr_singlescale
+set wr_vecnames
+save @IDS @GM
+dc vg @FIRST @LAST @STEP
+wrdata point_sweep.txt @IDS @GM
+let points = length(@IDS)
+print points
+.endc
+
+.end
+}]
+    set used [dict create]
+    foreach key {process temp} {
+        dict set used $key [Setting $settings $key]
+    }
+    set text [::orpine::ngspice::prepare_text $text $::orpine::gmid::folder $used gmid_point_$type.sp]
+    set path [file join $folder point_sweep.txt]
+    file delete $path
+    set results [::orpine::ngspice::run $text $folder -name gmid_point_$type -expect points]
+    ::orpine::ngspice::check_temperature [file join $folder gmid_point_$type.log] \
+        [Number [Setting $settings temp] temp]
+
+    # sweep points as {vgs id gm} in rising VGS
+    if {![file isfile $path]} {
+        error "sweep file $path not found"
+    }
+    set channel [open $path r]
+    set lines [split [string trimright [::read $channel] \n] \n]
+    close $channel
+    set names [list v-sweep [Probe $type ids] [Probe $type gm]]
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $names} {
+        error "$path: header is not \"$names\""
+    }
+    set lines [lrange $lines 1 end]
+    if {[llength $lines] != round([dict get $results points])} {
+        error "$path: holds [llength $lines] points, the deck counted [dict get $results points]"
+    }
+    set points {}
+    set number 1
+    foreach line $lines {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        Fields $fields 3 "$path: line $number" $names
+        lassign [lmap field $fields {scan $field %g}] sweep id gm
+        if {$id <= 0.0 || $gm <= 0.0} {
+            error "$path: line $number has ID $id and gm $gm, needs both positive"
+        }
+        lappend points [list [expr {$sense * ($sweep - $source)}] $id $gm]
+    }
+    set points [lsort -real -index 0 $points]
+
+    # the falling gm/ID of the sweep around gm_id
+    set previous ""
+    foreach point $points {
+        lassign $point vgs_b id_b gm_b
+        set ratio_b [expr {$gm_b / $id_b}]
+        if {$previous ne "" && $ratio_a >= $gm_id && $ratio_b <= $gm_id && $ratio_a > $ratio_b} {
+            set fraction [expr {($ratio_a - $gm_id) / ($ratio_a - $ratio_b)}]
+            set id [expr {exp(log($id_a) + $fraction * (log($id_b) - log($id_a)))}]
+            return [dict create \
+                vgs [expr {$vgs_a + $fraction * ($vgs_b - $vgs_a)}] \
+                id  $id \
+                gm  [expr {$gm_id * $id}]]
+        }
+        lassign $point vgs_a id_a
+        set ratio_a $ratio_b
+        set previous $point
+    }
+    error [format "%s: gm/ID %g is not met within %g V of VGS %.6g V" \
+        $path $gm_id $gate_window $vgs]
+}
+
+# The table against operating_point at a gm/ID and a length that need not be
+# on the grid: ID/W and gm within length_tolerance, VGS within gate_tolerance.
+# Returns {ID/W gm VGS}, each as the table value and the swept one.
+proc ::orpine::gmid::check_length {settings type table folder l vds vsb gm_id} {
+    variable width_um
+    variable length_tolerance
+    variable gate_tolerance
+
+    Type $type
+    if {[dict get $table type] ne $type} {
+        error "[dict get $table path]: holds a [dict get $table type] table, not $type"
+    }
+    set point [lookup $table gm_id $gm_id $l $vds $vsb]
+    set found [operating_point $settings $type $l $vds $vsb $gm_id [dict get $point vgs] $folder]
+
+    set width [expr {$width_um * 1e-6}]
+    set id_w_table [dict get $point id_w]
+    set id_w_found [expr {[dict get $found id] / $width}]
+    set gm_table   [expr {$gm_id * $id_w_table * $width}]
+    set gm_found   [dict get $found gm]
+    set vgs_table  [dict get $point vgs]
+    set vgs_found  [dict get $found vgs]
+    set where [format "L %g m, VDS %g V, VSB %g V, gm/ID %g" $l $vds $vsb $gm_id]
+    foreach name {ID/W gm} table_value [list $id_w_table $gm_table] found_value [list $id_w_found $gm_found] {
+        if {abs($table_value / $found_value - 1.0) > $length_tolerance} {
+            error [format "%s: %s %.6g from the table and %.6g from the sweep differ by more\
+                than %g %% at %s" [dict get $table path] $name $table_value $found_value \
+                [expr {100 * $length_tolerance}] $where]
+        }
+    }
+    if {abs($vgs_table - $vgs_found) > $gate_tolerance} {
+        error [format "%s: VGS %.6g V from the table and %.6g V from the sweep differ by more\
+            than %g mV at %s" [dict get $table path] $vgs_table $vgs_found \
+            [expr {1e3 * $gate_tolerance}] $where]
+    }
+    return [list $id_w_table $id_w_found $gm_table $gm_found $vgs_table $vgs_found]
 }

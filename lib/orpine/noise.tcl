@@ -540,8 +540,10 @@ proc ::orpine::noise::body {points temp} {
 # Table files
 # ------------------------------------------------------------------------------
 
-# Returns a dict: path kind type corner hash columns rows, where every row
-# is a list of numbers in the order of columns.
+# Returns a dict: path kind type corner hash columns rows axes branches,
+# where every row is a list of numbers in the order of columns. axes holds
+# the L, VDS and VSB values of the grid, and branches the falling branch of
+# every curve, ordered by L, VDS and VSB with VSB running fastest.
 proc ::orpine::noise::read {path {type ""}} {
     variable types
     variable columns
@@ -589,9 +591,10 @@ proc ::orpine::noise::read {path {type ""}} {
         error "$path: no table rows"
     }
     Grid $path $rows
+    lassign [Index $rows] axes branches
     return [dict create path $path kind $kind type [string range $kind 6 end] \
         corner [dict get $table corner] hash [dict get $table hash] \
-        columns $columns rows $rows]
+        columns $columns rows $rows axes $axes branches $branches]
 }
 
 # Every L, VDS and VSB of the table must carry a curve, and every curve the
@@ -636,54 +639,79 @@ proc ::orpine::noise::Grid {path rows} {
 # Lookup
 # ------------------------------------------------------------------------------
 
-# Rows of one L, VDS and VSB from the greatest gm/ID on, while gm/ID falls,
-# as {gm_id gamma log_fcorner vgs log_id_w}.
-proc ::orpine::noise::Branch {table l vds {vsb 0}} {
-    set columns [dict get $table columns]
+# The grid axes and the falling branch of every curve, each branch a list of
+# rows {gm_id gamma log_fcorner vgs log_id_w} from the greatest gm/ID on,
+# while gm/ID falls. The last of equal greatest points starts a branch, so
+# that a flat peak does not end it at once.
+proc ::orpine::noise::Index {rows} {
+    variable columns
     foreach name {l vds vsb vgs id_w gm_id gamma fcorner} {
         set at($name) [lsearch -exact $columns $name]
     }
-    set curve {}
-    foreach row [dict get $table rows] {
-        if {[lindex $row $at(l)] == $l && [lindex $row $at(vds)] == $vds
-                && [lindex $row $at(vsb)] == $vsb} {
-            lappend curve [list [lindex $row $at(vgs)] [lindex $row $at(gm_id)] \
-                [lindex $row $at(gamma)] [expr {log([lindex $row $at(fcorner)])}] \
-                [expr {log([lindex $row $at(id_w)])}]]
-        }
+
+    # curves by grid point
+    set curves [dict create]
+    foreach row $rows {
+        dict lappend curves [list [lindex $row $at(l)] [lindex $row $at(vds)] [lindex $row $at(vsb)]] \
+            [list [lindex $row $at(vgs)] [lindex $row $at(gm_id)] [lindex $row $at(gamma)] \
+                [expr {log([lindex $row $at(fcorner)])}] [expr {log([lindex $row $at(id_w)])}]]
     }
-    set curve [lsort -real -index 0 $curve]
-    set where [format "L %g um, VDS %g V, VSB %g V" $l $vds $vsb]
-    if {[llength $curve] < 2} {
-        error "[dict get $table path]: [llength $curve] rows at $where, needs 2"
+    set axes [dict create]
+    foreach name {l vds vsb} position {0 1 2} {
+        dict set axes $name [lsort -real -unique [lmap key [dict keys $curves] {lindex $key $position}]]
     }
 
-    # The last of equal greatest points starts the branch, so that a flat
-    # peak does not end it at once.
-    set peak 0
-    set index 0
-    foreach point $curve {
-        if {[lindex $point 1] >= [lindex $curve $peak 1]} {
-            set peak $index
+    # falling branches
+    set branches {}
+    foreach l [dict get $axes l] {
+        foreach vds [dict get $axes vds] {
+            foreach vsb [dict get $axes vsb] {
+                set curve [lsort -real -index 0 [dict get $curves [list $l $vds $vsb]]]
+                set peak 0
+                set index 0
+                foreach point $curve {
+                    if {[lindex $point 1] >= [lindex $curve $peak 1]} {
+                        set peak $index
+                    }
+                    incr index
+                }
+                set branch {}
+                foreach point [lrange $curve $peak end] {
+                    lassign $point vgs gm_id gamma log_fcorner log_id_w
+                    if {[llength $branch] > 0 && $gm_id >= [lindex $branch end 0]} {
+                        break
+                    }
+                    lappend branch [list $gm_id $gamma $log_fcorner $vgs $log_id_w]
+                }
+                lappend branches $branch
+            }
         }
-        incr index
     }
-    set branch {}
-    foreach point [lrange $curve $peak end] {
-        lassign $point vgs gm_id gamma log_fcorner log_id_w
-        if {[llength $branch] > 0 && $gm_id >= [lindex $branch end 0]} {
-            break
-        }
-        lappend branch [list $gm_id $gamma $log_fcorner $vgs $log_id_w]
-    }
-    return $branch
+    return [list $axes $branches]
 }
 
-proc ::orpine::noise::OnBranch {table l vds vsb gm_id} {
-    set branch [Branch $table $l $vds $vsb]
-    set where [format "L %g um, VDS %g V, VSB %g V" $l $vds $vsb]
+proc ::orpine::noise::Where {l vds vsb} {
+    return [format "L %g um, VDS %g V, VSB %g V" $l $vds $vsb]
+}
+
+# The falling branch of one L, VDS and VSB of the grid
+proc ::orpine::noise::Branch {table l vds {vsb 0}} {
+    set axes [dict get $table axes]
+    set position 0
+    foreach name {l vds vsb} value [list $l $vds $vsb] {
+        set index [lsearch -exact -real [dict get $axes $name] $value]
+        if {$index < 0} {
+            error "[dict get $table path]: no curve at [Where $l $vds $vsb]"
+        }
+        set position [expr {$position * [llength [dict get $axes $name]] + $index}]
+    }
+    return [lindex [dict get $table branches] $position]
+}
+
+# {gamma log_fcorner vgs log_id_w} at gm_id on one falling branch
+proc ::orpine::noise::OnBranch {branch gm_id path where} {
     if {[llength $branch] < 2} {
-        error "[dict get $table path]: gm/ID does not fall at $where"
+        error "$path: gm/ID does not fall at $where"
     }
     set greatest [lindex $branch 0 0]
     set least    [lindex $branch end 0]
@@ -707,26 +735,12 @@ proc ::orpine::noise::OnBranch {table l vds vsb gm_id} {
     }]
 }
 
-# The grid values on either side of x and the fraction of the way from the
-# first, or x twice when it is on the grid. The edges and the tolerance are
-# those of the gm/ID lookup.
-proc ::orpine::noise::Bracket {values x what unit {scale linear}} {
-    set axis [lsort -real -unique $values]
-    set found [::orpine::gmid::Bracket $axis $x $what $unit $scale]
-    if {[llength $found] == 2} {
-        set value [lindex $axis [lindex $found 0]]
-        return [list $value $value 0.0]
-    }
-    lassign $found low - high fraction
-    return [list [lindex $axis $low] [lindex $axis $high] $fraction]
-}
-
 # Returns a dict: gamma, fcorner (Hz), vgs (V) and id_w (A/um), interpolated
 # in gm/ID on the falling branch, then in VSB, VDS and the logarithm of L,
 # as the gm/ID lookup does. fcorner and id_w are interpolated in their
-# logarithms.
+# logarithms, so that ID/W, which goes about as 1/L, follows a power of L.
 proc ::orpine::noise::lookup {table gm_id l vds {vsb 0}} {
-    if {[catch {dict get $table rows} rows] || [catch {dict get $table columns} columns]} {
+    if {[catch {dict get $table axes} axes] || [catch {dict get $table branches} branches]} {
         error "not a noise table"
     }
     set gm_id [Positive $gm_id gm/ID]
@@ -734,28 +748,28 @@ proc ::orpine::noise::lookup {table gm_id l vds {vsb 0}} {
     set vds   [Positive $vds VDS]
     set vsb   [Number $vsb VSB]
 
-    set lengths [lmap row $rows {lindex $row [lsearch -exact $columns l]}]
-    set drains  [lmap row $rows {lindex $row [lsearch -exact $columns vds]}]
-    set bulks   [lmap row $rows {lindex $row [lsearch -exact $columns vsb]}]
-    lassign [Bracket $lengths $l L um log] l0 l1 along_l
-    lassign [Bracket $drains $vds VDS V] v0 v1 along_v
-    lassign [Bracket $bulks $vsb VSB V] b0 b1 along_b
+    set axis_l   [dict get $axes l]
+    set axis_vds [dict get $axes vds]
+    set axis_vsb [dict get $axes vsb]
+    set count_vds [llength $axis_vds]
+    set count_vsb [llength $axis_vsb]
+    set l_points   [::orpine::gmid::Bracket $axis_l $l L um log]
+    set vds_points [::orpine::gmid::Bracket $axis_vds $vds VDS V]
+    set vsb_points [::orpine::gmid::Bracket $axis_vsb $vsb VSB V]
 
-    # Interpolated in VSB first, then VDS, then L
-    set result {}
-    foreach length [list $l0 $l1] {
-        set by_drain {}
-        foreach drain [list $v0 $v1] {
-            set low  [OnBranch $table $length $drain $b0 $gm_id]
-            set high [OnBranch $table $length $drain $b1 $gm_id]
-            lappend by_drain [lmap x $low y $high {expr {$x + $along_b * ($y - $x)}}]
+    set sum {0.0 0.0 0.0 0.0}
+    foreach {il wl} $l_points {
+        foreach {id wd} $vds_points {
+            foreach {is ws} $vsb_points {
+                set weight [expr {$wl * $wd * $ws}]
+                set branch [lindex $branches [expr {($il * $count_vds + $id) * $count_vsb + $is}]]
+                set where [Where [lindex $axis_l $il] [lindex $axis_vds $id] [lindex $axis_vsb $is]]
+                set row [OnBranch $branch $gm_id [dict get $table path] $where]
+                set sum [lmap total $sum term $row {expr {$total + $weight * $term}}]
+            }
         }
-        lassign $by_drain low high
-        lappend result [lmap x $low y $high {expr {$x + $along_v * ($y - $x)}}]
     }
-    lassign $result low high
-    set result [lmap x $low y $high {expr {$x + $along_l * ($y - $x)}}]
-    lassign $result gamma log_fcorner vgs log_id_w
+    lassign $sum gamma log_fcorner vgs log_id_w
     return [dict create gamma $gamma fcorner [expr {exp($log_fcorner)}] \
         vgs $vgs id_w [expr {exp($log_id_w)}]]
 }

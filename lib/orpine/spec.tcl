@@ -24,7 +24,7 @@ namespace eval ::orpine::spec {
         top.filter         {block kit ranges supply filter tuning load corners}
         top.oscillator     {block kit ranges supply oscillator crystal corners}
         ranges             {vdd temp}
-        supply.filter      {vdd idd_max vcm ibias}
+        supply.filter      {vdd idd_max vcm ibias ibias_tolerance}
         supply.oscillator  {vdd idd_max ibias}
         filter             {type f0 q gain_db gain_tolerance_db offset_3sigma
                             offset_samples dr_db noise_margin_db swing_vpp noise_band}
@@ -52,6 +52,7 @@ namespace eval ::orpine::spec {
         supply.idd_max          {>  0       <= 10e-3       A}
         supply.vcm              {>  0       <  supply.vdd  V}
         supply.ibias            {>  0       <= 1e-3        A}
+        supply.ibias_tolerance  {>= 0       <  0.5         {}}
         filter.f0               {>= 1e3     <= 100e6       Hz}
         filter.q                {>= 0.1     <= 20          {}}
         filter.gain_db          {>= -20     <= 20          dB}

@@ -7,7 +7,8 @@ package require orpine::files
 package provide orpine::tables 1.0
 
 namespace eval ::orpine::tables {
-    namespace export kit_hash content_hash write read header_hash
+    namespace export kit_hash content_hash write read header header_hash \
+        parsed_path write_parsed read_parsed
 
     variable kit ihp-sg13g2
 
@@ -81,13 +82,20 @@ proc ::orpine::tables::NgspiceVersion {} {
     return ngspice-$version
 }
 
+# A digest is kept per text, because every load of a table hashes its deck
+# and sources again.
 proc ::orpine::tables::Digest {text} {
+    variable digests
+    if {[info exists digests($text)]} {
+        return $digests($text)
+    }
     set channel [file tempfile path]
     fconfigure $channel -translation binary -encoding utf-8
     puts -nonewline $channel $text
     close $channel
     set sum [lindex [exec sha256sum $path] 0]
     file delete $path
+    set digests($text) $sum
     return $sum
 }
 
@@ -123,6 +131,28 @@ proc ::orpine::tables::write {path kind corner hash body} {
     return $path
 }
 
+# The header of a table as {kind corner hash}, from its first line only
+proc ::orpine::tables::header {path {kind ""}} {
+    if {![file readable $path]} {
+        error "$path: table not found"
+    }
+    set channel [open $path r]
+    set line [gets $channel]
+    close $channel
+    return [Header $path $line $kind]
+}
+
+proc ::orpine::tables::Header {path line kind} {
+    if {![regexp {^# orpine-sizer characterise: ([A-Za-z0-9_.-]+), corner ([A-Za-z0-9_.-]+), hash ([0-9a-f]{64})$} \
+            $line -> found_kind corner hash]} {
+        error "$path: first line is not a characterisation header"
+    }
+    if {$kind ne "" && $found_kind ne $kind} {
+        error "$path: holds a $found_kind table, not $kind"
+    }
+    return [list $found_kind $corner $hash]
+}
+
 # Returns {kind corner hash body}, or fails with a message naming the file.
 proc ::orpine::tables::read {path {kind ""}} {
     if {![file readable $path]} {
@@ -132,13 +162,7 @@ proc ::orpine::tables::read {path {kind ""}} {
     set text [::read $channel]
     close $channel
     set lines [split [string trimright $text \n] \n]
-    if {![regexp {^# orpine-sizer characterise: ([A-Za-z0-9_.-]+), corner ([A-Za-z0-9_.-]+), hash ([0-9a-f]{64})$} \
-            [lindex $lines 0] -> found_kind corner hash]} {
-        error "$path: first line is not a characterisation header"
-    }
-    if {$kind ne "" && $found_kind ne $kind} {
-        error "$path: holds a $found_kind table, not $kind"
-    }
+    lassign [Header $path [lindex $lines 0] $kind] found_kind corner hash
     if {![regexp {^# end: ([0-9]+) lines$} [lindex $lines end] -> count]} {
         error "$path: truncated, no end line"
     }
@@ -155,4 +179,60 @@ proc ::orpine::tables::header_hash {path} {
         return ""
     }
     return [dict get $table hash]
+}
+
+# ------------------------------------------------------------------------------
+# Parsed forms
+# ------------------------------------------------------------------------------
+
+# A table's reader output is kept beside it, so that a later process reads
+# one Tcl value instead of parsing and checking every line again. Its header
+# holds the CRC-32 of the table file as it was read and of the value itself.
+# CRC-32 guards against a stale or damaged file, not against a forged one.
+proc ::orpine::tables::parsed_path {path} {
+    return [file rootname $path].parsed
+}
+
+proc ::orpine::tables::FileCrc {path} {
+    set channel [open $path rb]
+    set data [::read $channel]
+    close $channel
+    return [zlib crc32 $data]
+}
+
+proc ::orpine::tables::write_parsed {path value} {
+    lassign [header $path] kind corner hash
+    set text "# orpine-sizer parsed: $kind, corner $corner, hash $hash,"
+    append text " table [FileCrc $path], value [zlib crc32 $value]\n" $value
+    ::orpine::files::write_atomic [parsed_path $path] $text
+    return [parsed_path $path]
+}
+
+# The value of a table's parsed form, or an error when it is missing, was
+# made from another table file or is damaged.
+proc ::orpine::tables::read_parsed {path} {
+    set parsed [parsed_path $path]
+    if {![file readable $parsed]} {
+        error "$parsed: not found"
+    }
+    set channel [open $parsed r]
+    fconfigure $channel -encoding utf-8
+    set header [gets $channel]
+    set value [::read $channel]
+    close $channel
+
+    if {![regexp {^# orpine-sizer parsed: ([A-Za-z0-9_.-]+), corner ([A-Za-z0-9_.-]+), hash ([0-9a-f]{64}), table ([0-9]+), value ([0-9]+)$} \
+            $header -> kind corner hash table_crc value_crc]} {
+        error "$parsed: first line is not a parsed-form header"
+    }
+    if {[header $path] ne [list $kind $corner $hash]} {
+        error "$parsed: made from another table than $path"
+    }
+    if {[FileCrc $path] != $table_crc} {
+        error "$parsed: made from another version of $path"
+    }
+    if {[zlib crc32 $value] != $value_crc} {
+        error "$parsed: damaged"
+    }
+    return $value
 }

@@ -17,7 +17,7 @@ if {[catch {
     set channel [open [lindex $argv 0] r]
     set job [read $channel]
     close $channel
-    foreach key {packages command folder output table corner hash} {
+    foreach key {packages command reader folder output table corner hash} {
         if {![dict exists $job $key]} {
             error "job file [lindex $argv 0] has no $key"
         }
@@ -28,13 +28,22 @@ if {[catch {
     }
     set result [{*}[dict get $job command] [dict get $job folder]]
 
-    # A job with a table kind writes a characterisation table, any other its
-    # result as it is.
+    # A job with a table kind writes a characterisation table and its parsed
+    # form, any other its result as it is. The reader checks either, and an
+    # output it refuses is taken away again, so that no later run reuses it.
+    set output [dict get $job output]
     if {[dict get $job table] ne ""} {
-        ::orpine::tables::write [dict get $job output] [dict get $job table] \
+        ::orpine::tables::write $output [dict get $job table] \
             [dict get $job corner] [dict get $job hash] $result
     } else {
-        ::orpine::files::write_atomic [dict get $job output] $result
+        ::orpine::files::write_atomic $output $result
+    }
+    if {[catch {{*}[dict get $job reader] $output} value]} {
+        file delete $output
+        error $value
+    }
+    if {[dict get $job table] ne ""} {
+        ::orpine::tables::write_parsed $output $value
     }
 } message]} {
     puts stderr [string map {\n { }} $message]

@@ -26,6 +26,7 @@ supply {
     idd_max 200e-6
     vcm     0.7
     ibias   5e-6
+    ibias_tolerance 0.10
 }
 
 ranges {

@@ -12,16 +12,19 @@ schematic level.
 
 ## 1 Status
 
-The transconductor gm_cell and its tuning generator tune_gen are in place.
-Their netlists are hand-written in templates/, and layout/gm_cell.tcl and
-layout/tune_gen.tcl draw their layouts with the kit's device generators. The
-cell was chosen by the study in study/gm_cell_repair.tcl (gm_cell note in
-doc/gm_cell.md). The command line bin/orpine-sizer checks a spec file,
-characterises the kit's devices at every corner of it with ngspice (gm/ID and
-noise tables, passives and mismatch coefficients, doc/characterisation.md) and
-writes the sizing report of the steps that need no sizing with the tables
-(doc/sizer.md describes the command and the spec file). The sizing with device
-tables and the biquad are not built yet. Everything that is not met or not
+orpine-sizer sizes gmc_biquad from its own tables. The command line
+bin/orpine-sizer checks a spec file, characterises the kit's devices at every
+corner of it with ngspice (gm/ID and noise tables, passives and mismatch
+coefficients, doc/characterisation.md), sizes the block from those tables and
+writes the sizes file, the sized netlist, the Magic script and the sizing
+report (doc/sizer.md describes the command, the spec file and the outputs).
+The cells gm_cell, its input variant gm_cell_in, tune_gen and the common-mode
+cell cmfb are hand-written templates in templates/ whose sizes the sizer fills
+in. gm_cell was chosen by the study in study/gm_cell_repair.tcl (gm_cell note
+in doc/gm_cell.md) and cmfb by the probe study of doc/cmfb.md. The layouts of
+gm_cell, gm_cell_in and tune_gen are drawn at the sized values; cmfb, the
+capacitor arrays and the block are not drawn yet, and the prediction check
+and the biquad benches are not built yet. Everything that is not met or not
 built yet is listed in signoff/pending, which `make test` prints.
 
 ## 2 Tools
@@ -50,15 +53,16 @@ Makefile sets it).
 
 ## 3 Commands
 
-Two commands do all the set-up on a fresh machine, and two more run parts of
+Two commands do all the set-up on a fresh machine, and three more run parts of
 it.
 
 | Command | Does |
 |---|---|
-| `make` | characterises the kit into build/char, writes the sizing reports of spec/gmc_biquad.tcl and spec/pierce_xo.tcl into build/NAME/NAME_report.md and draws the gm_cell and tune_gen layouts into build/layout |
-| `make test` | characterises the kit, runs the Tcl tests, writes both reports, builds every layout from source, runs `signoff run` on both configurations and prints signoff/pending |
+| `make` | characterises the kit into build/char, sizes spec/gmc_biquad.tcl into build/gmc_biquad (sizes.tcl, gmc_biquad.spice, gmc_biquad_layout.tcl and the report), writes the report of spec/pierce_xo.tcl and draws the gm_cell, gm_cell_in and tune_gen layouts into build/layout |
+| `make test` | characterises the kit, sizes and writes the biquad, runs the Tcl tests, writes the reports, builds every layout from source, runs `signoff run` on both configurations and prints signoff/pending |
 | `make char` | builds or reuses the characterisation tables of every corner, with 40 Monte Carlo samples of the mismatch fit |
 | `make char-mc` | the same with the full 200 Monte Carlo samples |
+| `make write` | sizes the biquad and writes its netlist and Magic script (`make size` sizes only) |
 
 `make test` fails when a test outside tests/known_misses fails or when a
 signoff run ends in SIGNOFF FAIL or SIGNOFF ERROR. CI calls .ci/run, which
@@ -72,8 +76,8 @@ The folders are listed below.
 |---|---|
 | bin/ | the command line orpine-sizer |
 | spec/ | spec files of gmc_biquad and pierce_xo |
-| templates/ | hand-written netlists of the cells |
-| layout/ | Magic Tcl drawing procedures and cell scripts |
+| templates/ | hand-written netlist templates of the cells |
+| layout/ | Magic Tcl drawing procedures of the cells |
 | benches/ | ngspice decks |
 | study/ | studies outside CI, each a deck and a Tcl driver |
 | lib/orpine/ | Tcl packages |

@@ -28,6 +28,7 @@ mismatch coefficients hold for the tt models and go to build/char once.
 | noise_nmos.csv, noise_pmos.csv | gamma and flicker corner over L, VDS, VSB and VGS |
 | passives.tcl | cap_cmim per area, per perimeter and per unit, rppd and rhigh sheets, end resistances and width offsets |
 | build/char/mismatch.tcl | A_VT and A_beta of both types, with intervals and the sigma of every pair |
+| NAME.parsed beside each table | the table as its reader returns it, for later loads |
 
 Every table starts with a header that names its kind, its corner and a
 content hash. The hash is taken over the deck text after the corner
@@ -46,6 +47,33 @@ Every run's log must show each analysis at the corner temperature. The runs
 share the cores: one ngspice thread per run, one run folder per worker, and
 `--jobs` sets the number of runs at once (the core count by default). Tables
 are built output and are not committed.
+
+Each run works in build/char/runs/CORNER/KIND, or runs/mismatch/sample_NNNN
+for a Monte Carlo sample. Once the table or sample is written and its reader
+has checked it, the run folder is deleted. A run that fails keeps its folder
+with the deck, the log and the raw ngspice outputs, and the message names
+that folder; an output that its reader refuses is deleted, so that no later
+characterise reuses it. characterise also deletes the run folders of the
+tables it reuses, which clears the raw outputs of older runs (about 720 MB
+for the nine corners). Tests char-pool-no-run-folder, char-failed-run-kept
+and char-refused-output cover this.
+
+### 1.1 Loading
+
+The later stages read a table through `orpine::char::load_table` (and the
+mismatch coefficients through `load_mismatch`). Every call checks the
+header's kind, corner and hash against the deck, the sources and the kit.
+The table itself is read, checked and parsed once per process, and serves
+again while the file keeps its size, modification time and header line. The
+worker that builds a table also writes its parsed form, the reader's result
+as one Tcl value, under a header with the CRC-32 of the table file and of
+the value. A load takes the parsed form when both match, and otherwise
+parses the table and writes the parsed form again, so a stale, garbled or
+missing parsed form costs one parse (tests char-cache-*). A table that is
+not there stops the load with a message that names the command that builds
+it, `bin/orpine-sizer characterise SPEC` or `make char` (tests
+char-missing-corner, char-load-names-characterise and
+char-report-fresh-clone).
 
 ## 2 gm/ID tables
 
@@ -71,10 +99,14 @@ than half of its points stops the run instead. The starts of run C40 are
 (ff_hot nmos, whose gm/ID peak of 23.6 lies inside).
 
 The lookup finds the point of each slice by VGS or ID/W along the sweep, or
-by gm/ID on the falling branch above the gm/ID peak. It then interpolates in
-L (in its logarithm), VDS and VSB, and refuses a point outside
-the table rather than extrapolating (tests lookup-* of tests/gmid.test, with a
-case just outside each edge of L, VDS, VSB and the key).
+by gm/ID on the falling branch above the gm/ID peak. It then interpolates
+linearly in VDS and VSB, and in L along its logarithm. ID/W, gds/ID, cgg/W
+and fT go about as 1/L, 1/L, L and 1/L^2, so they are interpolated in their
+logarithms; VGS, VTH, VDSsat and gm/ID stay linear (section 2.3). The lookup
+refuses a point outside the table rather than extrapolating (tests lookup-*
+of tests/gmid.test, with a case just outside each edge of L, VDS, VSB and
+the key). The tables hold positive gds/ID and fT, and a row without them
+fails the reader (test file-negative-gds).
 
 ### 2.1 Second source
 
@@ -137,6 +169,33 @@ The peak gm/ID at L 2.7 um and VDS 0.3 V is 31.80 for the nmos and 31.89 for
 the pmos at tt. The sizing report lists the pair, load and tail devices at
 every corner in its characterisation section.
 
+### 2.3 Between grid lengths
+
+A length between two grid lengths is checked against a gate sweep of one
+device at that length, in 0.2 mV steps over 30 mV either side of the
+table's VGS, with the terminals placed as in section 2.1. The sweep is
+interpolated to the table's gm/ID, and ID/W and gm must agree within 0.5 %
+and VGS within 1 mV. The figures below are from tests/gmid.test at tt
+(tests length-nmos-5um, length-nmos-2.35um and length-pmos-5um), the last
+column being the ID/W that a straight line in log(L) gives.
+
+| Point | ID/W | gm | VGS | ID/W, straight line |
+|---|---|---|---|---|
+| nmos, L 5 um, VDS 0.3 V, VSB 0.4 V, gm/ID 18 | +0.053 % | +0.053 % | +0.10 mV | +2.02 % |
+| nmos, L 2.35 um, VDS 0.3 V, VSB 0.4 V, gm/ID 18 | +0.043 % | +0.043 % | +0.11 mV | +1.08 % |
+| pmos, L 5 um, VDS 0.45 V, gm/ID 10 | +0.021 % | +0.021 % | +0.06 mV | +2.11 % |
+
+An ID/W column 0.6 % high at 4 and 6 um and a VGS column 1.2 mV high fail
+at 5 um, and 0.4 % and 0.8 mV pass (tests length-id-just-past,
+length-id-just-inside, length-vgs-just-past and length-vgs-just-inside).
+The columns were also compared by leaving out each grid length from 2 to
+8 um in turn and taking it from its two neighbours, at tt, gm/ID 6 to 22 and
+VDS 0.2, 0.3 and 0.6 V. For the nmos the logarithm cuts the mean error of
+ID/W from 4.6 % to 0.13 %, of cgg/W from 4.5 % to 0.18 %, of fT from 20 % to
+0.30 % and of gds/ID from 0.42 % to 0.08 % (1.7 % to 0.20 % for the pmos).
+For VGS, VTH and VDSsat the two ways differ by less than 0.15 mV on average,
+so those stay linear.
+
 ## 3 Noise tables
 
 One deck per corner and type runs .noise from 1 mHz to 100 GHz, five points
@@ -154,7 +213,15 @@ The gate grid starts relative to VTH so that every curve starts near the
 gm/ID peak at every corner. A fixed start at 0.1 V left gm/ID 18 of the pair
 above the hot tables. The sweep reaches 100 GHz because a 0.13 um pmos at
 VSG 1.32 V and VSD 0.9 V (ff_cold) has its flicker corner at 706 MHz. The
-lookup interpolates in gm/ID on the falling branch, then in VSB, VDS and L.
+reader indexes the falling branch of every curve, and the lookup
+interpolates in gm/ID on the falling branch, then in VSB, VDS and log(L),
+with the flicker corner and ID/W in their logarithms. Against the gate sweep
+of section 2.3 at L 5 um (nmos, VDS 0.3 V, VSB 0.4 V, gm/ID 18) the noise
+table's ID/W lies 0.97 % high and its VGS 2.9 mV, about as much as at the
+grid length of 4 um, because the gate rows lie about 50 mV apart; a
+straight line in log(L) would put ID/W 2.95 % high (test
+noise-lookup-length-id-w). ID/W and VGS are therefore taken from the gm/ID
+tables.
 At tt the pair's gamma at gm/ID 18 is 0.7115, 0.7070 and 0.7042 at VSB 0,
 0.2 and 0.4 V (test noise-lookup-vsb-gamma), and the report reads it at the
 pair's VSB of 0.4 V.
@@ -260,21 +327,30 @@ returns fewer samples than asked fails (test mismatch-fit-fewer-than-asked).
 
 ## 6 Run time
 
-Measured on 2026-12-24 with farm-bench, medians:
+Measured on 2026-12-24 as whole-process times, medians:
 
 | Case | Cores | Wall | CPU |
 |---|---|---|---|
-| cold, 40 samples, `--jobs 2`, a fresh folder each run (3 runs) | 2 (pinned) | 85.9 s | 171 s |
-| warm, every table reused (5 runs) | 2 (pinned) | 0.63 s | 0.63 s |
+| cold, 40 samples, `--jobs 2`, a fresh folder, one run | 2 (pinned) | 113.6 s | 223 s |
+| warm, every table reused (10 runs) | 2 (pinned) | 0.45 s | 0.45 s |
+| `report spec/gmc_biquad.tcl` on warm tables (10 runs) | 2 (pinned) | 1.05 s | 1.05 s |
 | cold, `make char` (run C40), one run | 8 | 30.2 s | 198 s |
 | cold, 200 samples (run C200), one run | 8 | 26.0 s | 189 s |
 
-The nmos noise table takes about 11 s of one core per corner and is the
-longest single run. The largest process peaks at 89 MiB, because the spectra
-are read a line at a time. In CI (2 cores) the characterisation costs about
-86 s, and its tests (char, gmid, noise, mismatch and passives, which build
-their own tables of two or three corners) about 59 s more, measured one file
-at a time on cores 0 and 1.
+The cold run is on the present grid, with the nmos VSB point of 0.6 V. The
+warm and report rows were taken on the grid before it, and the report
+without the sizing stage. Before the tables were parsed once per process,
+the report took 24.3 s, 34 times a warm characterise of 0.72 s; it now takes
+2.4 times a warm characterise. On that grid the cold run took 85.2 s before
+and 92.8 s after (185 s of CPU time), the difference being each worker
+reading its table back and writing the parsed form. The nmos noise table
+takes about 11 s of one core per corner and is the longest single run. The
+largest process of characterise peaks at 151 MiB; the report, which holds
+the parsed tables of every corner, at 161 MiB. The tables and their parsed
+forms take 164 MB. In CI (2 cores) the characterisation costs about 114 s,
+and its tests (char, gmid, noise, mismatch and passives, which build their
+own tables of two or three corners) about 59 s more, measured one file at a
+time on cores 0 and 1.
 
 ## 7 Not covered
 

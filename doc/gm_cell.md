@@ -4,11 +4,16 @@
 
 gm_cell is the transconductor of gmc_biquad. An NMOS differential pair in weak
 inversion drives PMOS current-source loads, and an NMOS tail sets the current.
-The load gates are one port (cmfb), which the common-mode feedback of the node
-drives. The tail gate (nbias) comes from tune_gen, which turns vtune into the
-tail current, so Gm rises with vtune. The netlists are hand-written in
-templates/gm_cell.spice and templates/tune_gen.spice, and layout/gm_cell.tcl
-and layout/tune_gen.tcl draw the layouts.
+The tail gate (nbias) comes from tune_gen, which turns vtune into the tail
+current, so Gm rises with vtune. Each load side is split into two tracking
+units (C and D), whose gates (pbias) follow the tail through a replica in the
+common-mode cell, and two loop units (E and F), whose gates (cmfb) the
+common-mode loop of the node sets (cmfb note). The netlists are hand-written
+templates (templates/gm_cell.spice and templates/tune_gen.spice) whose sizes
+orpine-sizer fills in, and the procedures of layout/gm_cell.tcl and
+layout/tune_gen.tcl draw the layouts at those sizes. The input cell Gm1a of
+the biquad is the same template with every width scaled by the gain
+correction (gm_cell_in).
 
 Each side of the pair delivers gm vid/2, so against the floating integrating
 capacitor the cell's Gm is half the gm of one pair side.
@@ -19,7 +24,8 @@ The ports of gm_cell are listed below.
 |---|---|---|
 | inp, inn | input | differential input, common mode 0.7 V |
 | outp, outn | output | differential output current, common mode 0.7 V |
-| cmfb | input | gate of the PMOS loads |
+| cmfb | input | gate of the loop units E and F |
+| pbias | input | gate of the tracking units C and D |
 | nbias | input | gate of the tail, from tune_gen |
 | vdd, vss | supply | 1.2 V nominal |
 

@@ -8,14 +8,16 @@ block key. Every output is written to a temporary file and renamed, so a run
 that stops leaves the previous outputs intact, and nothing is written before
 the spec is accepted.
 
-The commands are listed below. The sizing, netlist and verification stages
-will be added to the same command.
+The commands are listed below. The verification stage will be added to the
+same command.
 
 | Command | Writes |
 |---|---|
 | `bin/orpine-sizer check SPEC` | build/NAME/NAME_spec.tcl, the checked spec dict |
 | `bin/orpine-sizer characterise SPEC` | build/char/CORNER/ for every corner of the spec (gm/ID and noise tables of sg13_lv_nmos and sg13_lv_pmos, passives) and build/char/mismatch.tcl; the characterisation note (doc/characterisation.md) describes them |
-| `bin/orpine-sizer report SPEC` | build/NAME/NAME_report.md, the sizing report with the characterisation section read from build/char |
+| `bin/orpine-sizer size SPEC` | build/NAME/sizes.tcl and build/NAME/NAME_report.md, sized from the tables in build/char (filter specs only) |
+| `bin/orpine-sizer write SPEC` | build/NAME/NAME.spice and build/NAME/NAME_layout.tcl from build/NAME/sizes.tcl |
+| `bin/orpine-sizer report SPEC` | build/NAME/NAME_report.md, the sizing report with the characterisation section read from build/char, sized where the spec is a filter |
 | `bin/orpine-sizer --help` | the usage text |
 
 The options are listed below.
@@ -29,8 +31,13 @@ The options are listed below.
 
 characterise rebuilds a table only when the content hash in its header (kit
 files, deck and corner settings) differs from the one it would write now, and
-reuses it otherwise. report stops with a message naming the file when a table
-it needs is missing, garbled or of another corner. Each stage prints progress
+reuses it otherwise. size and report stop with a message naming the file when
+a table they need is missing, garbled or of another corner, and name the
+characterise command when there are no tables at all. A step of the sizing
+that the spec makes impossible (an offset that needs a larger pair than the
+cell allows, a block current above the supply row, a tuning span that the
+ibias tolerance leaves too short) stops size with exit 1 and the step's name,
+writes no sizes file, and states the stop in the report. Each stage prints progress
 lines on stderr, characterise one per corner. The exit status is 0 when the stage is
 done, 1 when the spec is refused or a stage fails, and 2 on a usage error. A
 refused spec gives one line of the form `orpine-sizer: PATH: KEY: reason`,
@@ -64,6 +71,7 @@ The supply keys are listed below. vcm is a filter key only.
 | idd_max | A | above 0, at most 10 mA |
 | vcm | V | above 0, below vdd |
 | ibias | A | above 0, at most 1 mA |
+| ibias_tolerance | | relative tolerance of ibias, at least 0 and below 0.5; a filter key only |
 
 The filter keys are listed below. Only the lowpass type is accepted in this
 release.
@@ -121,13 +129,43 @@ vcm, the output load and the corners are read from the spec file by the
 sizer, the tests and the benches' drivers. The benches keep a default on
 their .param lines so that they run alone, and every driver overrides it.
 
-## 3 Sizing report
+The biquad spec states ibias_tolerance as 0.10, because ibias is taken from
+the platform's reference within +-10 % over process and temperature. The
+tuning floor of tune_gen scales with ibias, so the tuning span is held at
+both ends of that range.
 
-The report starts with the spec values and the corners, and then gives one
-table per sizing step with the relation, its inputs, its value and its
-source. A figure that needs the device tables or the mismatch coefficients
-says so in its value column until the characterisation stage supplies them.
-The noise factor xi of the cell is an estimate (2.0) until then. The report
+## 3 Sizes file and outputs
+
+size writes build/NAME/sizes.tcl, a Tcl dict that is read as data. Its first
+line names the generator, the spec and the tool version. Widths and lengths
+are in um on the 5 nm grid, and the capacitor arrays are counted in cap_cmim
+units. The keys are listed below.
+
+| Key | Value |
+|---|---|
+| block, spec, version | block name, spec file relative to the project, git describe |
+| cells | gm_cell, gm_cell_in, tune_gen and cmfb, each with its template, its sizes by template token and its widths (single instances whose width differs from their token's) |
+| capacitors | unit_w and unit_l of the cap_cmim unit, and for c1 and c2 the floating units between the node pair and the units from each node to vss |
+| figures | every predicted figure by NAME@CORNER, with its value, unit, tolerance and the bench that re-simulates it |
+
+write refuses a sizes file with a missing or unknown key, a value that is
+not a plain number, a size off the grid or below the kit's least W and L, a
+template token without a size, or an odd floating count, and names the file
+and the key. It writes build/NAME/NAME.spice, the hand-style netlist of the
+four cell subcircuits and the block, and build/NAME/NAME_layout.tcl, which
+sets the sizes and calls the drawing procedures of layout/ for gm_cell,
+gm_cell_in and tune_gen. `make layout` runs that script in Magic.
+
+## 4 Sizing report
+
+The report starts with the spec values and the corners. The first estimates
+of the equations alone follow, with the noise factor xi at its estimate of
+2.0, and then the sizing from the tables, one section per step: noise factor
+and capacitors, parasitics and drawn capacitors, transconductance with the
+gain correction and Q, offset, tail currents and widths, headroom, tuning
+span, supply current, common-mode loops and the predicted figures with their
+tolerances. Every step gives its relation, inputs and value, and the corner
+tables show every corner and crossing of the spec. The report
 names the spec file and the tool version (git describe) that made it. `make`
 writes build/gmc_biquad/gmc_biquad_report.md and
 build/pierce_xo/pierce_xo_report.md.
