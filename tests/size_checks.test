@@ -235,4 +235,60 @@ foreach case {tt ss_hot ff_cold sf_hot fs_cold ss_cold ff_hot ss_bcs ff_wcs tt_v
     } -result ok
 }
 
+# ------------------------------------------------------------------------------
+# Run reuse
+# ------------------------------------------------------------------------------
+
+set reuse_folder [file join $root build tests size_checks reuse]
+set reuse_deck {divider for the run reuse
+v1 a 0 1
+r1 a b 1k
+r2 b 0 1k
+.control
+op
+let half = v(b)
+print half
+.endc
+.end}
+
+proc deck_time {folder} {
+    file mtime [file join $folder divider.log]
+}
+
+test sizecheck-reuse-same {the same deck in the same folder is not run again} -body {
+    file delete -force $reuse_folder
+    set first [orpine::size::RunOnce $reuse_deck $reuse_folder divider half {}]
+    set stamp [file join $reuse_folder divider.log]
+    file mtime $stamp 1000
+    set second [orpine::size::RunOnce $reuse_deck $reuse_folder divider half {}]
+    list [dict get $first half] [dict get $second half] [file mtime $stamp]
+} -result {0.5 0.5 1000}
+
+test sizecheck-reuse-changed {a changed deck is run again} -body {
+    set stamp [file join $reuse_folder divider.log]
+    file mtime $stamp 1000
+    set figures [orpine::size::RunOnce [string map {{r2 b 0 1k} {r2 b 0 3k}} $reuse_deck] \
+        $reuse_folder divider half {}]
+    list [dict get $figures half] [expr {[file mtime $stamp] != 1000}]
+} -result {0.75 1}
+
+test sizecheck-reuse-kit {a run of other kit files is run again} -body {
+    orpine::size::RunOnce $reuse_deck $reuse_folder divider half {}
+    set stamp [file join $reuse_folder divider.log]
+    file mtime $stamp 1000
+    set channel [open [file join $reuse_folder kit.hash] w]
+    puts $channel nokit
+    close $channel
+    orpine::size::RunOnce $reuse_deck $reuse_folder divider half {}
+    expr {[file mtime $stamp] != 1000}
+} -result 1
+
+test sizecheck-reuse-garbled-log {a log that no longer holds the figure is run again} -body {
+    orpine::size::RunOnce $reuse_deck $reuse_folder divider half {}
+    set channel [open [file join $reuse_folder divider.log] w]
+    puts $channel "half = garbled"
+    close $channel
+    dict get [orpine::size::RunOnce $reuse_deck $reuse_folder divider half {}] half
+} -result 0.5
+
 cleanupTests

@@ -14,6 +14,7 @@ package require orpine::passives
 package require orpine::ngspice
 package require orpine::netlist
 package require orpine::cmfb
+package require orpine::tables
 package provide orpine::size 1.0
 
 namespace eval ::orpine::size {
@@ -552,8 +553,7 @@ print points
         vdd [dict get $settings vdd] ibias $ibias]
     set text [::orpine::ngspice::prepare_text $text $folder $used tune_gen_sweep.sp]
     file mkdir $folder
-    file delete [file join $folder tune_sweep.txt]
-    set printed [::orpine::ngspice::run $text $folder -name tune_gen_sweep -expect points]
+    set printed [RunOnce $text $folder tune_gen_sweep points tune_sweep.txt]
     ::orpine::ngspice::check_temperature [file join $folder tune_gen_sweep.log] \
         [dict get $settings temp]
 
@@ -575,6 +575,52 @@ print points
         incr index 2
     }
     return $result
+}
+
+# Runs a deck in its folder, or takes the figures of the last run there when
+# the deck is the same text for the same kit files and its logs and outputs
+# are in place, so that size and report do not repeat the same runs.
+proc ::orpine::size::RunOnce {text folder name expect outputs} {
+    set deck [file join $folder $name.sp]
+    set logs [list [file join $folder $name.log] [file join $folder $name.err]]
+    set stamp [file join $folder kit.hash]
+    set kit [::orpine::tables::kit_hash]
+    set present [expr {[file readable $deck] && [file readable $stamp]}]
+    if {$present} {
+        set channel [open $stamp r]
+        set present [expr {[string trim [read $channel]] eq $kit}]
+        close $channel
+    }
+    foreach path [concat $logs [lmap output $outputs {file join $folder $output}]] {
+        if {![file readable $path]} {
+            set present 0
+        }
+    }
+    if {$present} {
+        set channel [open $deck r]
+        set old [read $channel]
+        close $channel
+        if {$old eq "$text\n"} {
+            set logged ""
+            foreach path $logs {
+                set channel [open $path r]
+                append logged [read $channel] \n
+                close $channel
+            }
+            if {![catch {::orpine::ngspice::parse $logged} figures]
+                    && [llength [lmap figure $expect {expr {[dict exists $figures $figure] ? [continue] : $figure}}]] == 0} {
+                return $figures
+            }
+        }
+    }
+    foreach output [concat $outputs kit.hash] {
+        file delete [file join $folder $output]
+    }
+    set figures [::orpine::ngspice::run $text $folder -name $name -expect $expect]
+    set channel [open $stamp w]
+    puts $channel $kit
+    close $channel
+    return $figures
 }
 
 # Linear interpolation of ys at x over rising xs
@@ -1308,7 +1354,7 @@ print sense replica
 }]
     set used [dict create process [dict get $settings process] temp [dict get $settings temp] vdd $vdd]
     set text [::orpine::ngspice::prepare_text $text $folder $used mirrors.sp]
-    set figures [::orpine::ngspice::run $text $folder -name mirrors -expect {sense replica}]
+    set figures [RunOnce $text $folder mirrors {sense replica} {}]
     ::orpine::ngspice::check_temperature [file join $folder mirrors.log] [dict get $settings temp]
     set ratios [dict create]
     foreach name {sense replica} {

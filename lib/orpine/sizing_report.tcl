@@ -150,7 +150,8 @@ proc ::orpine::sizing_report::Transconductance {result number} {
         set cell [dict get $result cells $corner]
         lappend rows [list $corner [Number [dict get $row c1] F] [Number [dict get $row c2] F] \
             [format %.2f [expr {[dict get $row gm] * 1e6}]] [format %.2f [dict get $cell gain_db]] \
-            [format %.4f [dict get $row q]] [format %+.3f [dict get $row gain_db]]]
+            [format %.4f [dict get $row q]] [format %+.3f [dict get $row gain_db]] \
+            [format %.2f [dict get $row dr_db]]]
     }
     set text "The trim sets Gm at every corner so that the -90 degree point lies at f0. With cells\
         of gain A on both nodes, w0^2 C1 C2 = Gm^2 (1 + 2/A + 4/A^2). The cell gain gm/(gds_pair\
@@ -166,8 +167,10 @@ proc ::orpine::sizing_report::Transconductance {result number} {
         "drawn Gm1a scale" "ratio of the rounded tail widths" "" [format %.4f [dict get $result drawn_scale]] gm_cell \
         "centre gain" "sqrt(A_min A_max)" "" [format %.2f [dict get $result gain_centre]] finite \
         "C1/C2" "root of the Q relation at the centre gain" "" [format %.4f [dict get $result ratio]] finite]]
-    append text "\nThe figures at the trim of every corner are listed below, Gm in uS and the cell gain in dB.\n\n"
-    append text [Table {Corner C1 C2 Gm {Cell gain} Q {Passband (dB)}} $rows]
+    append text "\nThe figures at the trim of every corner are listed below, Gm in uS and the cell\
+        gain in dB. The dynamic range is that of the drawn C2 at the corner with the cell's\
+        own noise factor.\n\n"
+    append text [Table {Corner C1 C2 Gm {Cell gain} Q {Passband (dB)} {DR (dB)}} $rows]
     return [Section $number "Transconductance, gain correction and Q" $text]
 }
 

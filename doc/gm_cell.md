@@ -139,33 +139,30 @@ needs. Its resistance rises at ss_hot, which lowers the current there, and the
 slope was chosen with that margin. The tail over xnb current ratio is 5 to 7
 over the corners against a W/L ratio of 8, and the trims below include it.
 
-At tt the floor gives a tail current of 8.35 uA at vtune = 0.2 V and a Gm of
-0.582 of the trim, below the 0.769 of the tune_low row. At ff_cold the floor
-gives 0.843 of the trim target, which lies between the target itself and the
-0.707 that the trim would need with half of C2, as design review finding 3
-asks. A halved C2 therefore leaves f0 about 19 % high at ff_cold, and a
-biquad run of the review gave 15 %. The floor scales with ibias, whose
-tolerance is not stated yet. The highest vtune gives a tail current of
-86.4 uA and a Gm of 2.78 times the trim at tt, where xmv is 122 mV into triode
-and its current has saturated. The ceiling is least at ss_hot, at 1.262 of
-the target.
+The sizer sets the width of xnb, and with it the tail over generator ratio,
+so that the least ratios at the floor and at the ceiling of the span are equal
+over every corner and crossing and both ends of the ibias tolerance (sizing
+note, section 5). The floor scales with ibias, whose tolerance the spec
+states as +-10 %.
 
-The trim points at every locked corner are listed below, from
-`tclsh tests/all.tcl gm_cell` (tests/gm_cell.test). The target is 80 uS times
-the cap_cmim corner, reached within 0.1 %. The span columns give the Gm that
-the ends of the vtune range reach, as a fraction of the target.
+The trim points at every locked corner are listed below, from run T1
+(`tclsh tests/all.tcl` at commit a339033, sizes of run S1). The target is the
+Gm that the sizer predicts for the corner, reached within 0.1 %. The span
+columns give the Gm that the ends of the vtune range reach, as a fraction of
+the target.
 
 | Corner | Target (uS) | vtune (V) | Tail (uA) | tune_gen (uA) | Gm at 0.2 V | Gm at 1.0 V |
 |---|---|---|---|---|---|---|
-| tt | 80.0 | 0.326 | 17.62 | 6.28 | 0.582 | 2.783 |
-| ss_hot | 87.9 | 0.613 | 31.53 | 10.68 | 0.431 | 1.262 |
-| ff_cold | 72.0 | 0.231 | 10.93 | 3.89 | 0.843 | 5.366 |
-| sf_hot | 80.0 | 0.475 | 27.08 | 8.82 | 0.544 | 1.514 |
-| fs_cold | 80.0 | 0.283 | 12.74 | 4.89 | 0.630 | 4.533 |
+| tt | 97.42 | 0.337 | 21.24 | 6.64 | 0.560 | 2.676 |
+| ss_hot | 105.27 | 0.638 | 36.98 | 11.13 | 0.420 | 1.229 |
+| ff_cold | 88.82 | 0.239 | 13.41 | 4.12 | 0.808 | 5.121 |
+| sf_hot | 96.33 | 0.495 | 31.97 | 9.22 | 0.527 | 1.468 |
+| fs_cold | 97.95 | 0.290 | 15.46 | 5.15 | 0.607 | 4.349 |
 
 Every trim lies at least 10 % in Gm inside the ends of the vtune range. The
-least margins are at ff_cold near the floor (16 %) and at ss_hot near the
-ceiling (26 %).
+least margins are at ff_cold near the floor (19 %) and at ss_hot near the
+ceiling (23 %). At tt the highest vtune gives a tail of 97.0 uA, where xmv
+is 122 mV into triode and its current has saturated.
 
 ## 5 Benches
 
@@ -184,52 +181,54 @@ ngspice otherwise settles on a latched point with one side in triode.
 
 ## 6 Measured figures
 
-The figures at each trim point are listed below, from tests/gm_cell.test.
-Every device of both cells is judged for headroom except xmr, which works in
-triode by design.
+The figures at each trim point are listed below, from run T1. Every device of
+both cells is judged for headroom except xmr, which works in triode by design.
 
 | Figure | tt | ss_hot | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| Gm (uS) | 79.98 | 87.87 | 72.02 | 80.02 | 80.00 |
-| secant at +-100 mV | 0.844 | 0.943 | 0.699 | 0.935 | 0.723 |
-| HD3 at 200 mVpp (dBc) | -27.3 | -36.4 | -20.7 | -35.1 | -21.6 |
-| open-circuit gain (dB) | 28.92 | 27.10 | 30.27 | 27.02 | 30.32 |
-| passband error after the correction (dB) | +0.03 | -0.12 | +0.13 | -0.13 | +0.13 |
-| xi at 1 MHz | 1.62 | 1.77 | 1.54 | 1.76 | 1.54 |
-| least margin (mV) | 128 at xnb | 96 at xnb | 140 at xnb | 71 at xnb | 161 at xnb |
-| block current (uA) | 110.8 | 181.0 | 76.7 | 158.0 | 86.3 |
-| block DR (dB) | 62.12 | 60.86 | 63.03 | 60.50 | 63.44 |
+| Gm (uS) | 97.50 | 105.29 | 88.85 | 96.24 | 97.94 |
+| secant at +-100 mV | 0.841 | 0.940 | 0.696 | 0.932 | 0.719 |
+| HD3 at 200 mVpp (dBc) | -27.0 | -36.0 | -20.6 | -34.9 | -21.4 |
+| open-circuit gain (dB) | 28.94 | 27.20 | 30.30 | 27.07 | 30.35 |
+| xi at 1 MHz | 1.65 | 1.80 | 1.57 | 1.80 | 1.57 |
+| least margin (mV) | 121 at xnb | 86 at xnb | 134 at xnb | 61 at xnb | 154 at xnb |
 
-The block estimate scales the cell by 1.148, set by sf_hot, so C2 is 6.50 pF
-in total, parasitics included. It counts three cells and Gm1a with its 1.0807
-times larger tail, the generator's current at the same scale, and 21 uA for
-the two common-mode loops of 8 uA and the bias input. At tt the AC Gm agrees
-with a hand calculation from the operating point (half the side gm, with the
-output conductance and the node capacitance) within 1 %. At the tt vtune
-ends the cell devices keep at least 84 mV, and xmv is 122 mV into triode at
-1.0 V. The crossing ff, 125 C, 1.08 V is not in this table. There xnb keeps
-only 10 mV and the pair 50 mV (signoff/pending, orpine:study:crossings).
+The trimmed tail lies within 0.6 % of the tail current that the sizer
+predicts at every locked corner. The test's own block estimate, which scales
+the cell for 0.5 dB of DR margin, gives 111.5 uA at tt and 178.1 uA at
+ss_hot; the sizer's block current of the sizing note counts the drawn
+common-mode cells instead. At tt the AC Gm agrees with a hand calculation
+from the operating point (half the side gm, with the output conductance and
+the node capacitance) within 1 %. The crossing ff, 125 C, 1.08 V is not in
+this table (sizing note, section 5, and signoff/pending,
+orpine:study:crossings).
 
 ## 7 Layout
 
-gm_cell is drawn as in the first cut. The pair is dummy, A, B, B, A, dummy in
-a p+ substrate ring tied to vss, and the loads are drawn the same way in an
-n-well with an n+ ring tied to vdd.
+layout/gm_cell.tcl and layout/tune_gen.tcl hold drawing procedures, and the
+script that orpine-sizer writes calls them with the sized values, so the
+floor plan follows the sizes. In gm_cell the pair is dummy, A, B, B, A, dummy
+in a p+ substrate ring tied to vss, with a p+ bar across the ring between the
+tail and the pair, so that every N+ area lies within reach of a substrate
+tie. The loads are dummy, C, E, D, F, F, D, E, C, dummy in an n-well with an
+n+ ring tied to vdd. gm_cell_in is drawn by the same procedure.
 
 tune_gen holds two NMOS rows in one substrate ring and the PMOS mirror in an
 n-well ring above them. The lower row holds the six 2/4 units in the
-schematic's order (n0a, n0b, n1, n0c, n0d, n0e), so xn1 lies 3.2 um from the
-centroid of the five diode units. A single row of six cannot place it on the
-centroid, and the ratio error that a gradient gives moves only the floor. The
-upper row holds xnb, xmv and xmr, and xp1 and xp2 sit side by side.
+schematic's order (n0a, n0b, n1, n0c, n0d, n0e), so xn1 sits off the centroid
+of the five diode units, and the ratio error that a gradient gives moves only
+the floor. The upper row holds xnb, xmv and xmr, and xp1 and xp2 sit side by
+side.
 
-The signoff figures of both cells are listed below, from
-`signoff run signoff/gmc_biquad.toml`.
+The signoff figures of the three drawn cells are listed below, from
+`signoff run signoff/gmc_biquad.toml --only drc,lvs,pex` at the sizes of
+run S1.
 
 | Cell | DRC | LVS | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|
-| gm_cell | no violation | 14 devices, 8 ports | 1833.1 | 79.3 |
-| tune_gen | no violation | 11 devices, 5 ports | 1482.6 | 44.1 |
+| gm_cell | no violation | 18 devices, 9 ports | 3202.4 | 101.0 |
+| gm_cell_in | no violation | 18 devices, 9 ports | 3382.4 | 106.3 |
+| tune_gen | no violation | 11 devices, 5 ports | 1552.5 | 45.5 |
 
 ## 8 Open points
 

@@ -148,6 +148,14 @@ units. The keys are listed below.
 | capacitors | unit_w and unit_l of the cap_cmim unit, and for c1 and c2 the floating units between the node pair and the units from each node to vss |
 | figures | every predicted figure by NAME@CORNER, with its value, unit, tolerance and the bench that re-simulates it |
 
+size runs ngspice besides the tables for the dc sweeps of tune_gen and the
+operating points of the common-mode mirrors, each in its own folder under
+build/NAME/runs. A run is taken again from its folder when its deck text and
+the kit files are unchanged, so report after size does not repeat it. On 2
+pinned cores a warm size, write and report take 7.6 s together against 0.74 s
+for a warm characterise (farm-bench median of 5 runs, ratio 10.8), and a cold
+size about 13 s, of which 9.4 s are the 49 ngspice runs.
+
 write refuses a sizes file with a missing or unknown key, a value that is
 not a plain number, a size off the grid or below the kit's least W and L, a
 template token without a size, or an odd floating count, and names the file
