@@ -78,6 +78,8 @@ namespace eval ::orpine::size {
         loop_gain_db  {abs 3.0}
         pm_deg        {abs 10.0}
         cm_error      {abs 0.015}
+        cm_pole       {rel 0.25}
+        vtune         {abs 0.02}
     }
 
     variable tables
@@ -207,19 +209,25 @@ proc ::orpine::size::PairPeakGmId {context corner} {
 # Pair device at gm/ID, with its drain at vcm and its source at the tail node,
 # so that VDS equals VGS and VSB is vcm less VGS.
 proc ::orpine::size::PairAt {context corner gm_id} {
+    return [PairSettled $context $corner gm_id $gm_id]
+}
+
+# The pair point where key (gm_id or id_w) has value, VGS settled against the
+# VDS and VSB that it sets
+proc ::orpine::size::PairSettled {context corner key value} {
     variable design
     set vcm [dict get $context vcm]
     set l   [dict get $design pair_l]
     set vgs 0.35
     for {set step 0} {$step < 20} {incr step} {
-        set point [Point $context $corner nmos gm_id $gm_id $l $vgs [expr {$vcm - $vgs}]]
+        set point [Point $context $corner nmos $key $value $l $vgs [expr {$vcm - $vgs}]]
         set next [dict get $point vgs]
         if {abs($next - $vgs) < 1e-6} {
             return $point
         }
         set vgs $next
     }
-    Stop pair "VGS does not settle at gm/ID $gm_id at $corner"
+    Stop pair "VGS does not settle at $key $value at $corner"
 }
 
 # Pair side of width w_side (m) that gives the side transconductance gm_side
@@ -260,19 +268,7 @@ proc ::orpine::size::PairFor {context corner gm_side w_side} {
 
 # Pair point at the side current id_side (A)
 proc ::orpine::size::PairAtCurrent {context corner id_side w_side} {
-    variable design
-    set vcm [dict get $context vcm]
-    set l   [dict get $design pair_l]
-    set vgs 0.35
-    for {set step 0} {$step < 20} {incr step} {
-        set point [Point $context $corner nmos id_w [expr {$id_side / $w_side}] $l $vgs [expr {$vcm - $vgs}]]
-        set next [dict get $point vgs]
-        if {abs($next - $vgs) < 1e-6} {
-            return $point
-        }
-        set vgs $next
-    }
-    Stop pair "VGS does not settle at $id_side A at $corner"
+    return [PairSettled $context $corner id_w [expr {$id_side / $w_side}]]
 }
 
 proc ::orpine::size::PairGm {context corner id_side w_side} {
@@ -625,20 +621,10 @@ proc ::orpine::size::RunOnce {text folder name expect outputs} {
 
 # Linear interpolation of ys at x over rising xs
 proc ::orpine::size::Interpolate {xs ys x} {
-    set count [llength $xs]
     if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
         error "$x lies outside [lindex $xs 0] to [lindex $xs end]"
     }
-    for {set index 1} {$index < $count} {incr index} {
-        if {[lindex $xs $index] >= $x} {
-            break
-        }
-    }
-    set x0 [lindex $xs $index-1]
-    set x1 [lindex $xs $index]
-    set y0 [lindex $ys $index-1]
-    set y1 [lindex $ys $index]
-    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+    return [::orpine::measure::Interpolate $xs $ys $x]
 }
 
 # vtune at which the generator gives current, or "" outside the sweep
@@ -1033,7 +1019,7 @@ proc ::orpine::size::Tuning {result runs} {
         set id_tail [TailFromGenerator $context tt $igen $ref_w $tail [dict get $cell tail_vds]]
         set gm_end [expr {[PairGm $context tt [expr {$id_tail / 2.0}] [dict get $widths pair]] / 2.0}]
         dict set ends $end [dict create igen $igen id_tail $id_tail gm $gm_end \
-            ratio [expr {$gm_end / $gm}]]
+            ratio [expr {$gm_end / [dict get $cell gm]}]]
     }
     set igen_trim [GeneratorFor $context tt [dict get $cell id_tail] $ref_w $tail [dict get $cell tail_vds]]
 
@@ -1103,24 +1089,33 @@ proc ::orpine::size::Headroom {result} {
 
         set margins [dict merge $margins [CmfbMargins $result $corner $id_tail $tail $tail_vds]]
 
-        # tune_gen at the trim, from the sweep at nominal ibias at tt and at
-        # the upper ibias end elsewhere
-        set sweep [dict get $tuning sweeps $corner [expr {$corner eq "tt" ? "nominal" : "high"}]]
-        switch -- $kind {
-            low  {set vtune [lindex [dict get $sweep vtune] 0]}
-            high {set vtune [lindex [dict get $sweep vtune] end]}
-            default {
-                set vtune ""
-                foreach row [dict get $tuning rows] {
-                    if {[dict get $row name] eq $corner} {
-                        set vtune [TrimPoint $sweep [dict get $row igen]]
+        # tune_gen at the trim, from the sweep at nominal ibias at tt and the
+        # worse of both ibias ends elsewhere
+        set ends [expr {$corner eq "tt" ? "nominal" : "low high"}]
+        set vtune ""
+        foreach end $ends {
+            set sweep [dict get $tuning sweeps $corner $end]
+            switch -- $kind {
+                low  {set at [lindex [dict get $sweep vtune] 0]}
+                high {set at [lindex [dict get $sweep vtune] end]}
+                default {
+                    set at ""
+                    foreach row [dict get $tuning rows] {
+                        if {[dict get $row name] eq $corner} {
+                            set at [TrimPoint $sweep [dict get $row igen]]
+                        }
                     }
                 }
             }
-        }
-        if {$vtune ne ""} {
+            if {$at eq ""} {
+                continue
+            }
+            set vtune $at
             dict for {device values} [dict get $sweep margins] {
-                dict set margins $device [expr {[Interpolate [dict get $sweep vtune] $values $vtune] - $limit}]
+                set margin [expr {[Interpolate [dict get $sweep vtune] $values $at] - $limit}]
+                if {![dict exists $margins $device] || $margin < [dict get $margins $device]} {
+                    dict set margins $device $margin
+                }
             }
         }
         set least [lindex [least $margins] 0]
@@ -1168,10 +1163,11 @@ proc ::orpine::size::Filter {result} {
         lassign [Capacitors $result $corner] c1 c2
         set gm [dict get $cell gm]
         set go [expr {$gm / [dict get $cell gain]}]
-        set loaded [biquad_loaded [expr {$scale * $gm}] $gm $gm $gm $go $c1 $c2 0.0 0.0]
+        set input [dict get $result cmfb mirrors $corner input]
+        set loaded [biquad_loaded [expr {$input * $gm}] $gm $gm $gm $go $c1 $c2 0.0 0.0]
         set temp [Setting $context $corner temp]
         set noise [expr {sqrt([dict get $result n_band] * [dict get $cell xi] * [kt $temp] / $c2)}]
-        lappend rows [dict create corner $corner c1 $c1 c2 $c2 gm $gm \
+        lappend rows [dict create corner $corner c1 $c1 c2 $c2 gm $gm input $input \
             f0 [dict get $loaded f0] q [dict get $loaded q] \
             gain_db [expr {20.0 * log10([dict get $loaded dc_gain])}] \
             noise $noise dr_db [expr {20.0 * log10($swing_rms / $noise)}]]
@@ -1227,20 +1223,40 @@ proc ::orpine::size::Cmfb {result runs} {
     # Narrow mirrors in weak inversion carry well below what the 10 um
     # tables give (a 2.5/4 sense tail about 40 % less at tt), so their widths
     # are set from operating points of the mirrors themselves, twice.
-    set targets [dict create sense $sense replica $replica]
-    foreach round {1 2} {
-        set ratios [MirrorRun $context tt $sizes [dict get $result tail_w] $cell \
-            [file join $runs mirrors tt_$round]]
-        foreach {name key} {sense sense_tail_w replica replica_tail_w} {
-            dict set sizes $key [Grid [expr {[dict get $sizes $key] \
-                * [dict get $targets $name] / [dict get $ratios $name]}]]
+    # Gm1a's tail is set the same way, to the gain correction. Its ratio to
+    # the cell tail drifts over the corners, so the correction is centred
+    # again on the passband errors with the drift, and the tails set anew.
+    set input_w [Grid [expr {[dict get $result tail_w] * [dict get $result scale]}]]
+    foreach pass {1 2} {
+        set targets [dict create sense $sense replica $replica input [dict get $result scale]]
+        foreach round {1 2 3} {
+            set ratios [MirrorRun $result tt $sizes $input_w [file join $runs mirrors tt_${pass}_$round]]
+            foreach {name key} {sense sense_tail_w replica replica_tail_w} {
+                dict set sizes $key [Grid [expr {[dict get $sizes $key] \
+                    * [dict get $targets $name] / [dict get $ratios $name]}]]
+            }
+            set input_w [Grid [expr {$input_w * [dict get $targets input] / [dict get $ratios input]}]]
         }
+        set mirrors [dict create]
+        dict for {corner corner_cell} [dict get $result cells] {
+            dict set mirrors $corner [MirrorRun $result $corner $sizes $input_w \
+                [file join $runs mirrors $corner]]
+        }
+        set errors {}
+        dict for {corner corner_cell} [dict get $result cells] {
+            lappend errors [expr {[::orpine::cellcheck::passband_gain_db [dict get $corner_cell gain_db]] \
+                + 20.0 * log10([dict get $mirrors $corner input] / [dict get $mirrors tt input])}]
+        }
+        set centre [expr {-([::tcl::mathfunc::min {*}$errors] + [::tcl::mathfunc::max {*}$errors]) / 2.0}]
+        set target [expr {[gain_ratio [dict get $context spec filter gain_db]] * pow(10.0, $centre / 20.0)}]
+        dict set result correction_db $centre
+        if {abs($target / [dict get $result scale] - 1.0) < 1e-3} {
+            dict set result scale $target
+            break
+        }
+        dict set result scale $target
     }
-    set mirrors [dict create]
-    dict for {corner corner_cell} [dict get $result cells] {
-        dict set mirrors $corner [MirrorRun $context $corner $sizes [dict get $result tail_w] \
-            $corner_cell [file join $runs mirrors $corner]]
-    }
+    dict set result input_tail_w $input_w
     dict set result cmfb [dict create sizes $sizes mirrors $mirrors \
         current_ratio [expr {2.0 * $sense + $replica}]]
 
@@ -1311,23 +1327,36 @@ proc ::orpine::size::TailForMirrors {context id_tail vds least} {
     return $high
 }
 
-# Sense tail and replica tail currents over the cell tail's, from one
-# operating point with every gate at the cell tail's VGS from the tables and
-# every drain at the voltage it sees in the block
-proc ::orpine::size::MirrorRun {context corner sizes tail_w cell folder} {
+# The mirrors of nbias and pbias from one operating point at a corner, with
+# the gates of the tails at the cell tail's VGS from the tables and every
+# drain at the voltage that it sees in the block. Returns the sense and
+# replica tails over the cell tail, Gm1a's tail over the cell tail, and the
+# current of a tracking unit of each cell over its share of that cell's tail.
+# The tables hold one 10 um finger, and ID/W moves with the width by up to
+# 10 % at these sizes, so the ratios are taken from the devices as drawn.
+proc ::orpine::size::MirrorRun {result corner sizes input_w folder} {
     variable design
+    set context  [dict get $result context]
     set settings [dict get $context corners $corner]
-    set tail_l [dict get $design tail_l]
-    set vdd [dict get $settings vdd]
-    set vds [dict get $cell tail_vds]
-    set text [string map [list @VGS [format %.6f [dict get $cell tail vgs]] @VDS [format %.6f $vds] \
-        @VREP [format %.6f [expr {$vdd - 0.5}]] \
-        @TW [format %.3fu $tail_w] @TL [format %.3fu $tail_l] \
-        @SW [format %.3fu [dict get $sizes sense_tail_w]] @SL [format %.3fu [dict get $sizes sense_tail_l]] \
-        @RW [format %.3fu [dict get $sizes replica_tail_w]] @RL [format %.3fu [dict get $sizes replica_tail_l]]] \
-        {mirror ratios of the common-mode cell at one corner
+    set cell     [dict get $result cells $corner]
+    set share    [dict get $result trim_w]
+    set share    [expr {$share / ([dict get $result load_w] + $share)}]
+    set vdd      [dict get $settings vdd]
+    set scale    [dict get $result scale]
+    set um {value {format %.3fu $value}}
+    set text [string map [list \
+        @VGS [format %.6f [dict get $cell tail vgs]] @VDS [format %.6f [dict get $cell tail_vds]] \
+        @VCM [format %.6f [dict get $context vcm]] @SHARE [format %.6f $share] \
+        @TW [apply $um [dict get $result tail_w]] @TIW [apply $um $input_w] \
+        @TL [apply $um [dict get $design tail_l]] \
+        @SW [apply $um [dict get $sizes sense_tail_w]] @SL [apply $um [dict get $sizes sense_tail_l]] \
+        @RW [apply $um [dict get $sizes replica_tail_w]] @RL [apply $um [dict get $sizes replica_tail_l]] \
+        @PW [apply $um [dict get $sizes replica_w]] @LL [apply $um [dict get $sizes load_l]] \
+        @LW [apply $um [dict get $result load_w]] \
+        @LIW [apply $um [Grid [expr {[dict get $result load_w] * $scale}]]]] \
+        {mirror ratios of the cells and the common-mode cell at one corner
 * ------------------------------------------------------------------------------
-* mirrors.sp: sense and replica tails against one cell tail unit
+* mirrors.sp: nbias and pbias mirrors against one cell tail unit
 * ------------------------------------------------------------------------------
 
 .param vdd = 1.2
@@ -1335,32 +1364,50 @@ proc ::orpine::size::MirrorRun {context corner sizes tail_w cell folder} {
 .lib cornerMOSlv.lib mos_tt
 .temp 27
 
+vdd    vdd   0     {vdd}
 vg     nbias 0     @VGS
 vt     dt    0     @VDS
+vti    dti   0     @VDS
 vs     ds    0     @VDS
-vr     dr    0     @VREP
-xt     dt    nbias 0 0 sg13_lv_nmos w=@TW l=@TL ng=1
-xs     ds    nbias 0 0 sg13_lv_nmos w=@SW l=@SL ng=1
-xr     dr    nbias 0 0 sg13_lv_nmos w=@RW l=@RL ng=1
+vc     dc    0     @VCM
+vci    dci   0     @VCM
+
+* tails on nbias: gm_cell, gm_cell_in, sense, replica into its diode
+xt     dt    nbias 0     0     sg13_lv_nmos w=@TW l=@TL ng=1
+xti    dti   nbias 0     0     sg13_lv_nmos w=@TIW l=@TL ng=1
+xs     ds    nbias 0     0     sg13_lv_nmos w=@SW l=@SL ng=1
+xr     pbias nbias 0     0     sg13_lv_nmos w=@RW l=@RL ng=1
+vddr   vddr  0     {vdd}
+xr1    pbias pbias vddr  vddr  sg13_lv_pmos w=@PW l=@LL ng=1
+
+* tracking units of both cells on pbias, drains at vcm
+xc     dc    pbias vdd   vdd   sg13_lv_pmos w=@LW l=@LL ng=1
+xci    dci   pbias vdd   vdd   sg13_lv_pmos w=@LIW l=@LL ng=1
 
 .control
 op
-let sense   = i(vs)/(2*i(vt))
-let replica = i(vr)/(2*i(vt))
-print sense replica
+let tail     = 2*abs(i(vt))
+let tail_in  = 2*abs(i(vti))
+let sense    = abs(i(vs))/tail
+let replica  = abs(i(vddr))/tail
+let input    = tail_in/tail
+let track    = abs(i(vc))/((1 - @SHARE)*tail/4)
+let track_in = abs(i(vci))/((1 - @SHARE)*tail_in/4)
+print sense replica input track track_in
 .endc
 
 .end
 }]
     set used [dict create process [dict get $settings process] temp [dict get $settings temp] vdd $vdd]
     set text [::orpine::ngspice::prepare_text $text $folder $used mirrors.sp]
-    set figures [RunOnce $text $folder mirrors {sense replica} {}]
+    set names {sense replica input track track_in}
+    set figures [RunOnce $text $folder mirrors $names {}]
     ::orpine::ngspice::check_temperature [file join $folder mirrors.log] [dict get $settings temp]
     set ratios [dict create]
-    foreach name {sense replica} {
+    foreach name $names {
         set value [::orpine::ngspice::figure $figures $name]
         if {$value <= 0.0} {
-            Stop cmfb "the $name tail carries no current at $corner"
+            Stop cmfb "the mirror run gives $name $value at $corner"
         }
         dict set ratios $name $value
     }
@@ -1423,7 +1470,7 @@ proc ::orpine::size::LoopInputs {result corner id_tail loop} {
 
     # cells on the node pair, with the input cell scaled
     if {$loop eq "v1"} {
-        set cells [list $scale 0 1.0 0]
+        set cells [list [dict get $result cmfb mirrors $corner input] 0 1.0 0]
     } else {
         set cells [list 1.0 0 1.0 1]
     }
@@ -1479,16 +1526,14 @@ proc ::orpine::size::LoopInputs {result corner id_tail loop} {
         ([dict get $master cgg_w] + [dict get $master cdd_w])}]
     set c_tail [expr {2.0 * $sense_gate + [dict get $sizes sense_tail_w] * 1e-6 * [dict get $mirror cdd_w]}]
 
-    # tracking units against their share of the tails: the replica current
-    # through the tail mirror, the replica VSG on the tracking units at the
-    # node voltage
-    set replica_current [expr {[dict get $ratios replica] * $id_tail}]
-    set replica [DiodeAt $context $corner pmos $replica_current \
-        [expr {[dict get $sizes replica_w] * 1e-6}] [dict get $sizes load_l]]
-    set tracking [Point $context $corner pmos vgs [dict get $replica vgs] [dict get $sizes load_l] \
-        [expr {$vdd - $vcm}]]
-    set track_width [expr {8.0 * [dict get $result load_w] * 1e-6 * ($loop eq "v1" ? ($scale + 1.0) / 2.0 : 1.0)}]
-    set mismatch [expr {$track_width * [dict get $tracking id_w] / ((1.0 - $share) * $load_current) - 1.0}]
+    # tracking units against their share of the tails, from the mirror run
+    if {$loop eq "v1"} {
+        set input [dict get $ratios input]
+        set mismatch [expr {([dict get $ratios track] + $input * [dict get $ratios track_in]) \
+            / (1.0 + $input) - 1.0}]
+    } else {
+        set mismatch [expr {[dict get $ratios track] - 1.0}]
+    }
 
     return [dict create gm_sense $gm_sense g_master $g_master gm_loop $gm_loop \
         g_out $g_out c_node $c_node c_cmfb $c_cmfb c_tail $c_tail \
@@ -1529,7 +1574,7 @@ proc ::orpine::size::Supply {result} {
             continue
         }
         set id_tail [dict get $result cells $corner id_tail]
-        set cells [expr {($scale + 3.0) * $id_tail}]
+        set cells [expr {([dict get $result cmfb mirrors $corner input] + 3.0) * $id_tail}]
         set loops [expr {2.0 * $ratio * $id_tail}]
         set tune  [expr {2.0 * [dict get $row igen]}]
         set total [expr {$cells + $loops + $tune + $ibias}]
@@ -1620,9 +1665,10 @@ proc ::orpine::size::Sizes {result} {
         trim_w [dict get $result trim_w] \
         tail_w [dict get $result tail_w] tail_l [format %.2f [dict get $::orpine::size::design tail_l]]]
     set input $cell
-    foreach key {pair_w load_w trim_w tail_w} {
+    foreach key {pair_w load_w trim_w} {
         dict set input $key [Grid [expr {[dict get $cell $key] * $scale}]]
     }
+    dict set input tail_w [dict get $result input_tail_w]
     set tune [dict merge $tune_sizes [dict create ref_w [dict get $result tuning ref_w]]]
     dict set result sizes [dict create \
         cells [dict create \
@@ -1635,7 +1681,7 @@ proc ::orpine::size::Sizes {result} {
             unit_l [dict get $::orpine::size::design unit_l] \
             c1 [dict create floating [dict get $result array1 floating] ground [dict get $result array1 ground]] \
             c2 [dict create floating [dict get $result array2 floating] ground [dict get $result array2 ground]]]]
-    dict set result drawn_scale [expr {[dict get $input tail_w] / [dict get $cell tail_w]}]
+    dict set result drawn_scale [dict get $result cmfb mirrors tt input]
     return $result
 }
 
@@ -1666,6 +1712,7 @@ proc ::orpine::size::Predictions {result} {
     foreach row [dict get $result supply] {
         Prediction list supply [dict get $row corner] [dict get $row total] A supply tune
     }
+    Prediction list vtune_trim tt [dict get $result tuning vtune_trim] V vtune tune
     Prediction list offset_sigma tt [dict get $result sigma_out] V offset_sigma offset
     foreach end {low high} {
         Prediction list f0_${end}_ratio tt [dict get $result tuning ends $end ratio] "" f0_ratio tune
@@ -1682,6 +1729,8 @@ proc ::orpine::size::Predictions {result} {
                 [dict get $row pm_deg] deg pm_deg cmfb
             Prediction list cm_error_[dict get $row loop] [dict get $row corner] \
                 [dict get $row cm_error_v] V cm_error op
+            Prediction list cm_pole_[dict get $row loop] [dict get $row corner] \
+                [dict get $row dominant_hz] Hz cm_pole cmfb
         }
     }
     dict set result predictions $list

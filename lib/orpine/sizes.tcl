@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package require orpine::files
+package require orpine::spec
 package provide orpine::sizes 1.0
 
 namespace eval ::orpine::sizes {
@@ -46,10 +47,7 @@ proc ::orpine::sizes::Refuse {key reason} {
 }
 
 proc ::orpine::sizes::Join {prefix key} {
-    if {$prefix eq ""} {
-        return $key
-    }
-    return $prefix.$key
+    return [::orpine::spec::Join $prefix $key]
 }
 
 # A plain positive decimal in um to whole nm. Hexadecimal, exponents, signs

@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package require orpine::equations
+package require orpine::report
 package provide orpine::sizing_report 1.0
 
 namespace eval ::orpine::sizing_report {
@@ -38,12 +39,7 @@ proc ::orpine::sizing_report::Milli {value {digits 0}} {
 }
 
 proc ::orpine::sizing_report::Table {header rows} {
-    set text "| [join $header { | }] |\n"
-    append text "|[string repeat ---| [llength $header]]\n"
-    foreach row $rows {
-        append text "| [join $row { | }] |\n"
-    }
-    return $text
+    return [::orpine::report::Table $header $rows]
 }
 
 proc ::orpine::sizing_report::Relations {rows} {
@@ -164,7 +160,7 @@ proc ::orpine::sizing_report::Transconductance {result number} {
         "gain correction" "centred passband error over every corner" "" \
             [format "%.3f dB" [dict get $result correction_db]] gm_cell \
         Gm1a/Gm1b "10^((gain_db + correction)/20)" "" [format %.4f [dict get $result scale]] gm_cell \
-        "drawn Gm1a scale" "ratio of the rounded tail widths" "" [format %.4f [dict get $result drawn_scale]] gm_cell \
+        "drawn Gm1a scale" "tail current of gm_cell_in over gm_cell at tt, from the mirror run" "" [format %.4f [dict get $result drawn_scale]] gm_cell \
         "centre gain" "sqrt(A_min A_max)" "" [format %.2f [dict get $result gain_centre]] finite \
         "C1/C2" "root of the Q relation at the centre gain" "" [format %.4f [dict get $result ratio]] finite]]
     append text "\nThe figures at the trim of every corner are listed below, Gm in uS and the cell\
@@ -380,8 +376,10 @@ proc ::orpine::sizing_report::Predictions {result number} {
         lappend rows [list [dict get $row name] [dict get $row corner] $shown [string trim $tolerance] \
             [dict get $row bench]]
     }
-    set text "The figures below are predicted by the sizer and re-simulated by the prediction\
-        check, each within its tolerance.\n\n"
+    set text "The figures below are predicted by the sizer, each with the tolerance within\
+        which the prediction check must re-simulate it. The prediction check is not built\
+        yet, so none of them is re-simulated by this command. f0 is predicted at the\
+        predicted vtune of the trim, so the check holds it at that vtune.\n\n"
     append text [Table {Figure Corner Predicted Tolerance Bench} $rows]
     return [Section $number "Predicted figures" $text]
 }

@@ -320,14 +320,24 @@ tt with sense tails of 2.55/4 the v1 pair settled at 0.19 V and the output
 pair at 0.75 V, a latched point where Gm2a, driven by v1, starves its own
 tail. The mirrors of 2.5 um to 3.4 um carried 21 % to 42 % less than the
 10 um tables give, because narrow devices in weak inversion have a higher
-VT. The sizer therefore sets the widths of the sense and replica tails from
-operating points of the mirrors themselves, and widens the cell tail until
-no mirror is narrower than 2.5 um. An operating point of the written block
-at the tt trim (size-parasitic-out in tests/size.test) then puts the output
-common mode 11 mV and v1 21 mV below vcm.
+VT. The sizer therefore sets the widths of the sense and replica tails, of
+Gm1a's tail and of the tracking units from operating points of the devices
+as drawn, and widens the cell tail until no mirror is narrower than 2.5 um.
+An operating point of the written block at the tt trim (size-parasitic-out in
+tests/size.test) then puts the output common mode at 0.7002 V and v1 at
+0.6997 V.
 
 The loop model gives the sizer's prediction of both loops at every corner
-and crossing and at both vtune ends at tt, with the tracking error of the
-replica from the tables and the mirror runs. It predicts 5 mV of common-mode
-error at tt, against the 11 mV and 21 mV of the operating point, because it
-leaves out the drain-voltage differences of the mirrors in the block.
+and crossing and at both vtune ends at tt, with the tracking error from the
+mirror runs. tests/cm_pole.test holds its dominant pole at tt to a hand sum
+of the conductances and capacitances of an operating point of the block
+(43.4 kHz against 43.8 kHz on v1, 256.8 kHz against 257.3 kHz on the output).
+That hand sum takes the same terms as the model. An ac run of the block with
+one loop opened, made once outside the tests, gave 31.8 kHz on v1 and
+236.8 kHz on the output: the model leaves out the coupling of the two loops
+through the pairs of Gm2a and Gm1b, whose gates sit on the other node pair,
+the gate-drain capacitance of the tracking units that the replica node
+multiplies, and the input gates of Gm2a on v1 and of Gm1b on the output,
+and it counts the whole gate capacitance of Gm2b, whose tail follows its
+gates. The cmfb bench of the schematic benches will show whether the loop
+gain and margin move with it.

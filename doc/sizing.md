@@ -18,9 +18,13 @@ crossing. The sizing repeats until C2 moves by less than 0.01 %.
 
 Two parts of the sizing run ngspice besides the tables. The floor and the
 ceiling of tune_gen come from a dc sweep of the filled template at every
-corner, and the sense and replica tails of cmfb are set from operating points
-of the mirrors themselves, because narrow devices in weak inversion carry up
-to 42 % less than the 10 um tables give (cmfb note, section 8).
+corner. The mirrors of nbias and pbias are set from operating points of the
+devices as drawn: the sense and replica tails of cmfb, the tail of Gm1a and
+the tracking units of both cells. The tables hold one 10 um finger, and the
+drain current per width moves with the width in weak inversion, by up to 42 %
+for a 2.5 um mirror and by 4 % between the 12.85 um and 14.05 um tails of
+gm_cell and Gm1a (cmfb note, section 8). The gain correction is centred again
+on the drift of Gm1a's tail ratio over the corners that these runs give.
 
 ## 2 Design choices
 
@@ -41,7 +45,7 @@ The choices below are the sizer's own and are not carried by the spec file.
 
 ## 3 Sizes
 
-The sizes below are those of run S1 (`make write` at commit a339033 on
+The sizes below are those of run S2 (`make write` at the commit of this note on
 2026-12-24), in um. Every cell has two units a side for the pair and for each
 kind of load, and two tail units. gm_cell_in is Gm1a, with every width scaled
 by the gain correction.
@@ -55,17 +59,17 @@ by the gain correction.
 | gm_cell_in | pair | 14.90 | 2.70 |
 | gm_cell_in | tracking loads | 12.70 | 3.00 |
 | gm_cell_in | loop loads | 5.45 | 3.00 |
-| gm_cell_in | tail | 14.05 | 2.00 |
+| gm_cell_in | tail | 13.65 | 2.00 |
 | tune_gen | xn0a to xn0e, xn1 | 2 | 4 |
 | tune_gen | xmv | 4 | 2 |
 | tune_gen | xmr | 1 | 10 |
 | tune_gen | xp1, xp2 | 10 | 2 |
 | tune_gen | xnb | 11.65 | 8 |
 | cmfb | sense xs1 to xs4 | 2.00 | 2.00 |
-| cmfb | sense tails xts1, xts2 | 3.75 | 4.00 |
+| cmfb | sense tails xts1, xts2 | 3.90 | 4.00 |
 | cmfb | master xm1, twin xm2 | 4.15 | 3.00 |
 | cmfb | replica xr1 | 8.30 | 3.00 |
-| cmfb | replica tail xr2 | 6.00 | 4.00 |
+| cmfb | replica tail xr2 | 6.15 | 4.00 |
 
 The capacitors of the same run are listed below, in cap_cmim units of
 10 um by 10 um (151.6 fF at tt). The totals include the node parasitics and,
@@ -78,21 +82,21 @@ on C2, half of the 0.5 pF output load.
 
 ## 4 Figures at the trim
 
-The figures below are the sizer's predictions of run S1 at the trim of every
+The figures below are the sizer's predictions of run S2 at the trim of every
 corner and crossing. The tail is that of gm_cell in uA, Gm in uS, and the
 block current includes both common-mode cells, tune_gen and the ibias input.
 
 | Corner | Tail | Gm | Cell gain (dB) | Q | Passband (dB) | DR (dB) | Block (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 21.31 | 97.42 | 28.87 | 0.7111 | +0.114 | 63.18 | 109.8 |
-| ss_hot | 37.12 | 105.27 | 26.66 | 0.6962 | -0.079 | 62.00 | 187.0 |
-| ff_cold | 13.46 | 88.82 | 30.24 | 0.7206 | +0.211 | 64.06 | 71.3 |
-| sf_hot | 32.17 | 96.33 | 26.55 | 0.6976 | -0.091 | 61.60 | 162.3 |
-| fs_cold | 15.54 | 97.95 | 30.29 | 0.7181 | +0.214 | 64.48 | 81.9 |
-| ss_cold | 15.86 | 97.88 | 30.10 | 0.7172 | +0.202 | 64.43 | 85.0 |
-| ff_hot | 31.00 | 95.62 | 25.53 | 0.6909 | -0.201 | 61.63 | 155.4 |
-| ss_bcs | 28.08 | 87.48 | 26.80 | 0.7018 | -0.066 | 61.23 | 142.8 |
-| ff_wcs | 17.45 | 107.03 | 30.21 | 0.7154 | +0.209 | 64.85 | 90.8 |
+| tt | 21.31 | 97.42 | 28.87 | 0.7111 | +0.086 | 63.18 | 109.8 |
+| ss_hot | 37.12 | 105.27 | 26.66 | 0.6962 | -0.175 | 62.00 | 186.6 |
+| ff_cold | 13.46 | 88.82 | 30.24 | 0.7206 | +0.252 | 64.06 | 71.3 |
+| sf_hot | 32.17 | 96.33 | 26.55 | 0.6976 | -0.182 | 61.60 | 161.9 |
+| fs_cold | 15.54 | 97.95 | 30.29 | 0.7181 | +0.249 | 64.48 | 82.0 |
+| ss_cold | 15.86 | 97.88 | 30.10 | 0.7172 | +0.251 | 64.43 | 85.1 |
+| ff_hot | 31.00 | 95.62 | 25.53 | 0.6909 | -0.298 | 61.63 | 155.0 |
+| ss_bcs | 28.08 | 87.48 | 26.80 | 0.7018 | -0.149 | 61.23 | 142.5 |
+| ff_wcs | 17.45 | 107.03 | 30.21 | 0.7154 | +0.230 | 64.85 | 90.8 |
 
 tests/gm_cell.test trims the written gm_cell at the five locked corners to
 the Gm of this table and lands within 0.6 % of the predicted tail current
@@ -103,33 +107,33 @@ same runs is 1.65 at tt and 1.80 at ss_hot and sf_hot, 4 % to 5 % above the
 1.589 to 1.726 of the noise tables, which the 1.2 dB margin of the spec
 covers.
 
-The gain correction is 0.760 dB (Gm1a/Gm1b 1.0915 by design, 1.0934 after
-rounding the widths) and C1/C2 is 1.7084. The offset budget gives sigma_out
+The gain correction is 0.755 dB (Gm1a/Gm1b 1.0909 by design, 1.0880 in the
+mirror run of the drawn tails at tt) and C1/C2 is 1.7084. The offset budget gives sigma_out
 1.027 mV against the 1.314 mV that the offset row allows over 30 samples.
-The supply row keeps 13.0 uA of margin at ss_hot.
+The supply row keeps 13.4 uA of margin at ss_hot.
 
 ## 5 Tuning and headroom
 
 xnb is 11.65 um wide, so the least ratio of need to floor is 1.296 (ff_cold)
 and of ceiling to need 1.294 (ss_hot), both at the ends of the ibias
-tolerance. At tt the vtune ends give 0.508 and 2.572 of the trimmed Gm
+tolerance. At tt the vtune ends give 0.527 and 2.669 of the trimmed Gm
 against the 0.769 and 1.429 of the tune rows, and the trim lies at
 vtune 0.346 V. With C2 halved, ff_cold would need 0.741 of its Gm, and the
 floor stops at 0.810.
 
 The headroom check misses at the hot corners and at the highest vtune. The
-misses of run S1 are listed below, in mV below VDSsat + 50 mV.
+misses of run S2 are listed below, in mV below VDSsat + 50 mV.
 
 | Case | Device | Margin (mV) |
 |---|---|---|
-| ss_hot | cmfb sense | -106 |
+| ss_hot | cmfb sense | -110 |
 | sf_hot | pair at the signal peak | -21 |
-| sf_hot | cmfb sense | -37 |
+| sf_hot | cmfb sense | -41 |
 | ff_hot | pair at the signal peak | -71 |
-| ff_hot | cmfb sense | -56 |
-| ff_hot | xnb, xn0a of tune_gen | -40, -12 |
-| ss_bcs | pair at the signal peak, cmfb sense | -9, -82 |
-| tt, vtune 1.0 V | xmv of tune_gen, cmfb sense | -172, -16 |
+| ff_hot | cmfb sense | -60 |
+| ff_hot | xnb, xn0a of tune_gen | -40, -22 |
+| ss_bcs | pair at the signal peak, cmfb sense | -9, -85 |
+| tt, vtune 1.0 V | xmv of tune_gen, cmfb sense | -172, -22 |
 
 The pair's VDS equals its VGS, and the peak case takes a gate up and its
 drain down by 50 mV at once, which the biquad does not do at every cell. The
@@ -139,18 +143,19 @@ one sense VGS below vcm, which leaves them about 0.2 V at 1.08 V.
 ## 6 Common-mode loops
 
 The loop model (cmfb note, section 4) predicts a least phase margin of
-50.0 degrees (tt at vtune 1.0 V, v1 loop) and a loop gain of 17.3 dB to
-37.0 dB against the 30 dB stretch row. The tracking error of the replica stays
-within -10.4 % and +3.6 % of the tails, and the predicted common-mode error
-within 20 mV everywhere except at the crossing ff_hot, where it is -35.1 mV.
-An operating point of the written block at the tt trim puts the output common
-mode 11 mV and v1 21 mV below vcm.
+50.4 degrees (tt at vtune 1.0 V, v1 loop) and a loop gain of 17.4 dB to
+37.0 dB against the 30 dB stretch row. With the mirror runs the tracking
+units stay within -7.3 % and +4.6 % of their share of the tails, and the
+predicted common-mode error within 8 mV everywhere except at the crossing
+ff_hot, where it is -23.5 mV.
 
 ## 7 Open points
 
 The headroom misses and the ff_hot common-mode error are listed in
 tests/known_misses. The prediction check, which re-simulates every figure of
 sections 4 to 6 with the tolerances of the report, is the next step, and the
-loop figures wait for the cmfb bench. The parasitic estimate counts the
+loop figures wait for the cmfb bench. The trim and the vtune ends take the
+mirror from xnb to the tails from the 10 um tables, and the noise integral
+takes C1/C2 as 2 and leaves out the flicker noise of the cells. The parasitic estimate counts the
 gate-drain overlap of Gm2b's pair twice, because its gates and drains sit on
 the same node, which overstates the output node by about 33 fF a side.
