@@ -16,7 +16,7 @@ BLOCKS         := gmc_biquad pierce_xo
 SIZER          := bin/orpine-sizer
 SIZED          := build/gmc_biquad
 
-.PHONY: all layout char char-mc size write reports test unit signoff pending clean
+.PHONY: all layout char char-mc size write verify mc reports test unit signoff pending clean
 
 all: write layout reports
 
@@ -41,6 +41,19 @@ size: char
 
 write: size
 	tclsh $(SIZER) write spec/gmc_biquad.tcl
+
+# The offset rows of the prediction check read the samples of signoff's last
+# run on the same netlist, so make test runs it after signoff.
+verify: write
+	tclsh $(SIZER) verify spec/gmc_biquad.tcl
+
+# The offset row with more mismatch samples than CI takes, outside CI
+SAMPLES ?= 100
+mc: write
+	for corner in tt ss_hot ff_cold; do \
+		signoff sim signoff/gmc_biquad.toml offset --schematic --corner $$corner \
+			--samples $(SAMPLES) || exit 1; \
+	done
 
 # gmc_biquad's report is written by size.
 reports: char
@@ -77,6 +90,7 @@ test:
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory reports || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory verify || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

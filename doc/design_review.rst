@@ -347,8 +347,8 @@ Before the sizing, prediction-check and schematic-bench steps were started,
 a reviewer with no part in them worked cases through the plan with a
 schematic biquad of four real cells, tune_gen and ideal common-mode loops
 (Design review of the orpine-sizer plan, section 3). The table below lists
-the five findings in the form of section 2. Findings 9 and 11 are covered in
-this step, and the others by the prediction check.
+the five findings in the form of section 2. Findings 9 and 11 are covered by
+the sizing, and 10, 12 and 13 by the prediction check.
 
 .. list-table::
    :header-rows: 1
@@ -380,9 +380,12 @@ this step, and the others by the prediction check.
        fails CI between the two halves of the bench work, and the
        q_caps_swapped fault is never caught.
      - high
-     - verify keeps an explicit list of predictions whose bench comes later.
-     - Prediction check: clean verify exits 0 with the list, an unlisted gap
-       exits 1.
+     - verify keeps an explicit list of predictions whose bench comes later,
+       printed as not simulated and tied to orpine:study:predictions. The
+       fault q_caps_swapped runs verify for Q at tt alone.
+     - Tests verify-listed-gap and verify-unlisted-gap: a listed prediction is
+       printed and passes, an unlisted gap exits 1. The fault run of
+       q_caps_swapped in signoff.
    * - 11
      - A common-mode loop whose error current sets the whole load current
        cannot follow the tail (10.9 uA to 31.5 uA over the corners, 8.35 uA
@@ -402,13 +405,21 @@ this step, and the others by the prediction check.
      - A trim that cannot bracket -90 degrees voids its run, so the halved
        C2 at ff_cold is never caught.
      - medium
-     - The tune deck clamps vtune and prints trim_bracketed.
-     - Tune deck on a copy with C2 halved at ff_cold, prediction check.
+     - The tune and noise decks clamp vtune at the nearer end, print every
+       figure there and trim_bracketed = 0, and verify names the corner.
+     - Test bench-c2-halved-ff_cold-caught: with the drawn units of C2
+       halved the tune deck clamps at 0.2 V and prints +9.7 %, so f0_tuned
+       fails. The +15 % of a halved total C2 is not reached
+       (bench-c2-halved-ff_cold-fifteen, a listed miss). Tests
+       verify-trim-not-bracketed and verify-trim-noise name the corner.
    * - 13
      - A trimmed offset sample costs 15 operating points, so 100 samples at
        five corners in verify take 33 to 47 minutes on 2 cores.
      - medium
-     - verify reads signoff's offset samples and holds sigma to their
-       chi-square interval; 100 samples run in make mc.
-     - farm-bench of .ci/run on 2 cores, and a verify case past the interval.
+     - The offset deck takes no trim (a sample moves by at most 72 uV).
+       verify reads the offset sigma of signoff's run at its three corners
+       and holds the prediction to the chi-square interval for 30 samples;
+       make mc runs more samples through signoff sim.
+     - Tests verify-sigma-* just past the interval on both sides. The CI
+       time on 2 cores is in the closing note of this step.
 

@@ -275,6 +275,15 @@ test prepare-settings {corner, temperature and parameters are rewritten} -body {
         [regexp -line "^\\.include [file join $root build gmc_biquad gmc_biquad.spice]\$" $text]
 } -result {1 1 1 1 1 1}
 
+test prepare-temp-added {a deck without .temp gets the line after its title} -body {
+    set text [orpine::ngspice::prepare_text "title\nv1 a 0 1\n.end" [pwd] {temp 125} t.sp]
+    lrange [split $text \n] 0 1
+} -result {title {.temp 125}}
+
+test prepare-temp-twice {a deck with two .temp lines is refused} -body {
+    orpine::ngspice::prepare_text "title\n.temp 27\n.temp 40\n.end" [pwd] {temp 125} t.sp
+} -returnCodes error -result {deck t.sp has 2 lines for setting temp, needs exactly 1}
+
 test prepare-capacitor-corner {the cap corner rewrites the cornerCAP section} -body {
     set text [orpine::ngspice::prepare [file join $root benches cap_unit.sp] {cap bcs}]
     regexp -line {^\.lib cornerCAP\.lib cap_bcs$} $text

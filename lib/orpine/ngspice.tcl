@@ -94,6 +94,12 @@ proc ::orpine::ngspice::prepare_text {text folder settings {name deck}} {
             }
             incr index
         }
+        # A bench that signoff also runs must leave the temperature to it, so
+        # the line is added after the title when the deck has none.
+        if {$hits == 0 && $key eq "temp"} {
+            set lines [linsert $lines 1 ".temp $value"]
+            set hits 1
+        }
         if {$hits != 1} {
             error "deck $name has $hits lines for setting $key, needs exactly 1"
         }

@@ -21,3 +21,4 @@ package ifneeded orpine::netlist       1.0 [list source [file join $dir netlist.
 package ifneeded orpine::size          1.0 [list source [file join $dir size.tcl]]
 package ifneeded orpine::sizing_report 1.0 [list source [file join $dir sizing_report.tcl]]
 package ifneeded orpine::cmfb          1.0 [list source [file join $dir cmfb.tcl]]
+package ifneeded orpine::verify        1.0 [list source [file join $dir verify.tcl]]

@@ -377,9 +377,9 @@ proc ::orpine::sizing_report::Predictions {result number} {
             [dict get $row bench]]
     }
     set text "The figures below are predicted by the sizer, each with the tolerance within\
-        which the prediction check must re-simulate it. The prediction check is not built\
-        yet, so none of them is re-simulated by this command. f0 is predicted at the\
-        predicted vtune of the trim, so the check holds it at that vtune.\n\n"
+        which the prediction check (bin/orpine-sizer verify) must re-simulate it. This\
+        command simulates none of them. f0 is predicted at the predicted vtune of the\
+        trim, so the check holds it at that vtune.\n\n"
     append text [Table {Figure Corner Predicted Tolerance Bench} $rows]
     return [Section $number "Predicted figures" $text]
 }

@@ -23,8 +23,9 @@ cell cmfb are hand-written templates in templates/ whose sizes the sizer fills
 in. gm_cell was chosen by the study in study/gm_cell_repair.tcl (gm_cell note
 in doc/gm_cell.md) and cmfb by the probe study of doc/cmfb.md. The layouts of
 gm_cell, gm_cell_in and tune_gen are drawn at the sized values; cmfb, the
-capacitor arrays and the block are not drawn yet, and the prediction check
-and the biquad benches are not built yet. Everything that is not met or not
+capacitor arrays and the block are not drawn yet. The tune, noise and offset
+benches (doc/benches.md) judge the binding rows on the schematic, and the
+prediction check `bin/orpine-sizer verify` re-simulates the sizer's figures. Everything that is not met or not
 built yet is listed in signoff/pending, which `make test` prints.
 
 ## 2 Tools
@@ -53,16 +54,18 @@ Makefile sets it).
 
 ## 3 Commands
 
-Two commands do all the set-up on a fresh machine, and three more run parts of
+Two commands do all the set-up on a fresh machine, and five more run parts of
 it.
 
 | Command | Does |
 |---|---|
 | `make` | characterises the kit into build/char, sizes spec/gmc_biquad.tcl into build/gmc_biquad (sizes.tcl, gmc_biquad.spice, gmc_biquad_layout.tcl and the report), writes the report of spec/pierce_xo.tcl and draws the gm_cell, gm_cell_in and tune_gen layouts into build/layout |
-| `make test` | characterises the kit, sizes and writes the biquad, runs the Tcl tests, writes the reports, builds every layout from source, runs `signoff run` on both configurations and prints signoff/pending |
+| `make test` | characterises the kit, sizes and writes the biquad, runs the Tcl tests, writes the reports, builds every layout from source, runs `signoff run` on both configurations, runs the prediction check and prints signoff/pending |
 | `make char` | builds or reuses the characterisation tables of every corner, with 40 Monte Carlo samples of the mismatch fit |
 | `make char-mc` | the same with the full 200 Monte Carlo samples |
 | `make write` | sizes the biquad and writes its netlist and Magic script (`make size` sizes only) |
+| `make verify` | the prediction check: re-simulates the sizer's predictions with the benches and holds each to its tolerance |
+| `make mc SAMPLES=N` | the offset bench with N mismatch samples at tt, ss_hot and ff_cold through `signoff sim`, outside CI |
 
 `make test` fails when a test outside tests/known_misses fails or when a
 signoff run ends in SIGNOFF FAIL or SIGNOFF ERROR. CI calls .ci/run, which

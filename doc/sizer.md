@@ -17,6 +17,7 @@ same command.
 | `bin/orpine-sizer characterise SPEC` | build/char/CORNER/ for every corner of the spec (gm/ID and noise tables of sg13_lv_nmos and sg13_lv_pmos, passives) and build/char/mismatch.tcl; the characterisation note (doc/characterisation.md) describes them |
 | `bin/orpine-sizer size SPEC` | build/NAME/sizes.tcl and build/NAME/NAME_report.md, sized from the tables in build/char (filter specs only) |
 | `bin/orpine-sizer write SPEC` | build/NAME/NAME.spice and build/NAME/NAME_layout.tcl from build/NAME/sizes.tcl |
+| `bin/orpine-sizer verify SPEC` | the prediction check: runs the benches on build/NAME/NAME.spice, compares every prediction of sizes.tcl with its simulated figure and writes the table into the report; exit 1 on a figure outside its tolerance, a missing or garbled figure, a trim that did not bracket, or a prediction without a figure that is not on its list of later benches |
 | `bin/orpine-sizer report SPEC` | build/NAME/NAME_report.md, the sizing report with the characterisation section read from build/char, sized where the spec is a filter |
 | `bin/orpine-sizer --help` | the usage text |
 
@@ -27,6 +28,7 @@ The options are listed below.
 | `--build FOLDER` | writes the outputs to FOLDER instead of build |
 | `--char FOLDER` | reads and writes the characterisation in FOLDER instead of char under the build folder |
 | `--jobs N` | runs at most N ngspice runs at once, one thread each; the core count by default |
+| `--only LIST` | verify checks only the predictions NAME@CORNER of the comma-separated list (glob patterns, for example q@tt) |
 | `--samples N` | takes N Monte Carlo samples per mismatch point, at least 2; 200 by default, 40 in `make char` |
 
 characterise rebuilds a table only when the content hash in its header (kit
