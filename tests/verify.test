@@ -454,7 +454,7 @@ test verify-run-two-includes {a deck that includes the netlist twice fails} -bod
     dict get $runs tune@tt error
 } -result {standin_two_includes.sp includes gmc_biquad.spice 2 times, needs exactly 1}
 
-test verify-run-include-replaced {the deck's include points at the netlist that is verified} -body {
+test verify-run-include-replaced {the deck's include points at the netlist under check} -body {
     set text [orpine::verify::Deck [file join $cases standin_tune.sp] $settings \
         [file join $cases gmc_biquad.spice]]
     regexp -line -all "^\\.include [file join $cases gmc_biquad.spice]\$" $text
