@@ -47,13 +47,20 @@ write: size
 verify: write
 	tclsh $(SIZER) verify spec/gmc_biquad.tcl
 
-# The offset row with more mismatch samples than CI takes, outside CI
+# The offset row with more mismatch samples than CI takes, outside CI. Each
+# corner's values are kept, because signoff sim empties its folder, and the
+# prediction check holds the offset sigma to them.
 SAMPLES ?= 100
 mc: write
+	rm -rf build/gmc_biquad/mc
+	mkdir -p build/gmc_biquad/mc
 	for corner in tt ss_hot ff_cold; do \
 		signoff sim signoff/gmc_biquad.toml offset --schematic --corner $$corner \
 			--samples $(SAMPLES) || exit 1; \
+		cp build/signoff/gmc_biquad.sim.offset/spec/values.csv \
+			build/gmc_biquad/mc/$$corner.csv || exit 1; \
 	done
+	tclsh $(SIZER) --only 'offset_sigma@*' --mc build/gmc_biquad/mc verify spec/gmc_biquad.tcl
 
 # gmc_biquad's report is written by size.
 reports: char

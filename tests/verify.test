@@ -127,11 +127,14 @@ test verify-f0-fixed-vtune {f0 comes from the fixed-vtune run where there is one
     list $outcomes [file tail [dict get $row folder]]
 } -result {{pass 1667910 fail 1671090 pass 1512090 fail 1508910} tune_fixed_tt}
 
-test verify-f0-own-trim {without a predicted trim, f0 comes from the bench's own trim} -body {
-    set row [lindex [dict get [compared [predicted {f0@ss_hot 1.59e6 Hz rel 0.05 tune}] \
-        [dict create tune@ss_hot [tuned tune ss_hot {f0_error_pct 14.6}]]] rows] 0]
-    list [dict get $row verdict] [file tail [dict get $row folder]]
-} -result {fail tune_ss_hot}
+# The bench's own trim puts f0 on its target by construction, so where the
+# sizer predicts no trim vtune f0 is listed, not compared.
+test verify-f0-own-trim {without a predicted trim, f0 is listed as not simulated} -body {
+    set result [compared [predicted {f0@ss_hot 1.59e6 Hz rel 0.05 tune}] \
+        [dict create tune@ss_hot [tuned tune ss_hot {f0_error_pct 14.6}]]]
+    list [llength [dict get $result rows]] [lmap item [dict get $result listed] {dict get $item name}] \
+        [dict get $result failures]
+} -result {0 f0 {}}
 
 # ------------------------------------------------------------------------------
 # Offset sigma
@@ -165,7 +168,7 @@ test verify-sigma-corners {the offset prediction is held at each of the three of
     set result [compared [predicted {offset_sigma@tt 1.0e-3 V rel 0.25 offset}] {} $samples]
     list [verdicts $result] [dict get $result failures]
 } -result {{{offset_sigma tt pass} {offset_sigma ss_hot fail} {offset_sigma ff_cold {no figure}}}\
-{{offset_sigma at ss_hot: 1.600 mV simulated against 1.000 mV predicted, 184 % of its tolerance}\
+{{offset_sigma at ss_hot outside its tolerance: 1.600 mV simulated against 1.000 mV predicted, 184 % of it}\
 {offset_sigma at ff_cold: values.csv holds no offset samples at ff_cold}}}
 
 test verify-sigma-no-spread {samples without spread fail instead of stopping the check} -body {
@@ -494,13 +497,17 @@ test verify-real-outputs {verify on the written biquad, every bench figure withi
         set line
     }]
 
-    # every prediction that is not listed is compared, the offset at three corners
+    # every prediction that is not listed is compared, the offset at three
+    # corners, f0 only where the sizer predicts the trim vtune
     set figures [dict get [orpine::sizes::read [file join $build gmc_biquad sizes.tcl]] figures]
     set expected 0
     dict for {key entry} $figures {
         set name [lindex [split $key @] 0]
+        set corner [lindex [split $key @] 1]
         if {$name eq "offset_sigma"} {
             incr expected 3
+        } elseif {$name eq "f0" && ![dict exists $figures vtune_trim@$corner]} {
+            continue
         } elseif {[orpine::verify::listed $name] eq ""} {
             incr expected
         }
@@ -513,5 +520,72 @@ test verify-real-outputs {verify on the written biquad, every bench figure withi
         [regexp {not simulated: loop_gain_db_v1 at } $text] \
         [file isdirectory [file join $build gmc_biquad verify tune_tt]]
 } -result {1 {} 1 0 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Samples of make mc
+# ------------------------------------------------------------------------------
+
+# One values.csv per corner with mean +- 3 sigma of 100 samples at sigma
+proc mc_folder {name netlist sigmas} {
+    global output
+    set folder [file join $output mc $name]
+    file delete -force $folder
+    file mkdir $folder
+    dict for {corner sigma} $sigmas {
+        set low  [expr {-0.3 - 3.0 * $sigma}]
+        set high [expr {-0.3 + 3.0 * $sigma}]
+        set text "row,where,value,unit,netlist\n"
+        append text "offset,\"$corner, 3sigma of 100 samples\",$low,mV,schematic\n"
+        append text "offset,\"$corner, 3sigma of 100 samples\",$high,mV,schematic\n"
+        Write [file join $folder $corner.csv] $text
+    }
+    return $folder
+}
+
+proc mc_netlist {} {
+    global output
+    set path [file join $output mc gmc_biquad.spice]
+    Write $path "* netlist\n"
+    file mtime $path [expr {[clock seconds] - 100}]
+    return $path
+}
+
+test verify-mc-tolerance {100 samples are held to the 25 % of the prediction, just inside and past} -body {
+    set netlist [mc_netlist]
+    set folder [mc_folder edges $netlist {tt 1.249 ss_hot 1.251 ff_cold 0.751}]
+    set samples [orpine::verify::mc_samples $folder $netlist]
+    verdicts [compared [predicted {offset_sigma@tt 1.0e-3 V rel 0.25 offset}] {} $samples]
+} -result {{offset_sigma tt pass} {offset_sigma ss_hot fail} {offset_sigma ff_cold pass}}
+
+test verify-mc-low {a sigma just below 75 % of the prediction fails} -body {
+    set netlist [mc_netlist]
+    set folder [mc_folder low $netlist {tt 0.749 ss_hot 1.0 ff_cold 1.0}]
+    set samples [orpine::verify::mc_samples $folder $netlist]
+    verdicts [compared [predicted {offset_sigma@tt 1.0e-3 V rel 0.25 offset}] {} $samples]
+} -result {{offset_sigma tt fail} {offset_sigma ss_hot pass} {offset_sigma ff_cold pass}}
+
+test verify-mc-missing {a corner without its file has no figure and fails} -body {
+    set netlist [mc_netlist]
+    set folder [mc_folder missing $netlist {tt 1.0 ss_hot 1.0}]
+    set samples [orpine::verify::mc_samples $folder $netlist]
+    dict get [compared [predicted {offset_sigma@tt 1.0e-3 V rel 0.25 offset}] {} $samples] failures
+} -result {{offset_sigma at ff_cold: ff_cold.csv not found, run make mc}}
+
+test verify-mc-stale {samples older than the netlist fail} -body {
+    set netlist [mc_netlist]
+    set folder [mc_folder stale $netlist {tt 1.0 ss_hot 1.0 ff_cold 1.0}]
+    file mtime $netlist [clock seconds]
+    file mtime [file join $folder tt.csv] [expr {[clock seconds] - 200}]
+    set samples [orpine::verify::mc_samples $folder $netlist]
+    dict get $samples tt error
+} -result {tt.csv is older than the netlist, run make mc again}
+
+test verify-mc-garbled {a garbled values file fails its corner} -body {
+    set netlist [mc_netlist]
+    set folder [mc_folder garbled $netlist {tt 1.0 ss_hot 1.0 ff_cold 1.0}]
+    Write [file join $folder tt.csv] "row,where,value,unit,netlist\noffset,\"tt, 3sigma of 100 samples\",-3.O,mV,schematic\n"
+    set samples [orpine::verify::mc_samples $folder $netlist]
+    string match {*"-3.O"*} [dict get $samples tt error]
+} -result 1
 
 cleanupTests

@@ -378,8 +378,10 @@ proc ::orpine::sizing_report::Predictions {result number} {
     }
     set text "The figures below are predicted by the sizer, each with the tolerance within\
         which the prediction check (bin/orpine-sizer verify) must re-simulate it. This\
-        command simulates none of them. f0 is predicted at the predicted vtune of the\
-        trim, so the check holds it at that vtune.\n\n"
+        command simulates none of them. The check holds f0 at the predicted vtune of the\
+        trim at tt, the one corner where the sizer predicts that vtune. Elsewhere the\
+        bench's own trim puts f0 on its target, and the check lists it as not\
+        simulated.\n\n"
     append text [Table {Figure Corner Predicted Tolerance Bench} $rows]
     return [Section $number "Predicted figures" $text]
 }

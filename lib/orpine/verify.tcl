@@ -17,7 +17,7 @@ package provide orpine::verify 1.0
 
 namespace eval ::orpine::verify {
     namespace export verify compare outcome share sigma_share worst listed \
-        offset_samples bench_run read_figures run_benches section write_section lines
+        offset_samples mc_samples bench_run read_figures run_benches section write_section lines
 
     variable root   [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable worker [file join [file dirname [file normalize [info script]]] worker.tcl]
@@ -267,6 +267,17 @@ proc ::orpine::verify::OffsetRows {entry samples} {
         } elseif {[dict exists $samples $corner error]} {
             dict set row reason [dict get $samples $corner error]
             dict set row folder [dict get $samples $corner source]
+        } elseif {[dict exists $samples $corner mode]} {
+            set sample [dict get $samples $corner]
+            set value [share [dict get $entry kind] [dict get $entry tolerance] \
+                [dict get $entry value] [dict get $sample sigma]]
+            dict set row kind      [dict get $entry kind]
+            dict set row tolerance [dict get $entry tolerance]
+            dict set row simulated [dict get $sample sigma]
+            dict set row folder    [dict get $sample source]
+            dict set row count     [dict get $sample count]
+            dict set row share     $value
+            dict set row verdict   [expr {$value <= 1.0 ? "pass" : "fail"}]
         } elseif {[catch {sigma_share [dict get $entry value] [dict get $samples $corner sigma] \
                 [dict get $samples $corner count] [dict get $offset confidence]} found]} {
             dict set row reason "no interval of the samples at $corner: $found"
@@ -314,6 +325,14 @@ proc ::orpine::verify::compare {predictions runs samples open_rows} {
         # simulated figures
         switch -- $name {
             f0 {
+                # Where the sizer predicts no trim vtune, the bench trims f0
+                # onto the spec's value by construction, so nothing is held.
+                if {![dict exists $runs tune_fixed@$corner]} {
+                    lappend listed [dict create name $name corner $corner \
+                        reason "the sizer predicts the trim vtune at tt only, and the bench's own trim puts f0 on 1.59 MHz" \
+                        row $pending_row]
+                    continue
+                }
                 lappend rows [F0Row $entry $corner $runs]
             }
             offset_sigma {
@@ -369,7 +388,7 @@ proc ::orpine::verify::compare {predictions runs samples open_rows} {
         set where "[dict get $row name] at [dict get $row corner]"
         switch -- [dict get $row verdict] {
             fail {
-                lappend failures [format "%s: %s simulated against %s predicted, %.0f %% of its tolerance" \
+                lappend failures [format "%s outside its tolerance: %s simulated against %s predicted, %.0f %% of it" \
                     $where [Value [dict get $row simulated] [dict get $row unit]] \
                     [Value [dict get $row predicted] [dict get $row unit]] \
                     [expr {100.0 * [dict get $row share]}]]
@@ -402,6 +421,38 @@ proc ::orpine::verify::offset_samples {folder netlist} {
         foreach corner [dict get $offset corners] {
             dict set samples $corner [dict create error $reason source $report]
         }
+    }
+    return $samples
+}
+
+# The samples of make mc: one values.csv of signoff sim per corner, named
+# CORNER.csv, written after the netlist. Each is held to the prediction's
+# own tolerance, because its sample count is large.
+proc ::orpine::verify::mc_samples {folder netlist} {
+    variable offset
+    set samples [dict create]
+    foreach corner [dict get $offset corners] {
+        set table [file join $folder $corner.csv]
+        if {![file readable $table]} {
+            dict set samples $corner [dict create error "[file tail $table] not found, run make mc" \
+                source $table]
+            continue
+        }
+        if {[file mtime $table] < [file mtime $netlist]} {
+            dict set samples $corner [dict create error "[file tail $table] is older than the netlist, run make mc again" \
+                source $table]
+            continue
+        }
+        if {[catch {TableSigmas $table} found]} {
+            dict set samples $corner [dict create error $found source $table]
+            continue
+        }
+        if {![dict exists $found $corner]} {
+            dict set samples $corner [dict create error "[file tail $table] holds no samples at $corner" \
+                source $table]
+            continue
+        }
+        dict set samples $corner [dict merge [dict get $found $corner] [dict create mode tolerance]]
     }
     return $samples
 }
@@ -444,7 +495,13 @@ proc ::orpine::verify::Sigmas {report table netlist} {
         error "signoff ran on another [file tail $netlist] than the written one, run make signoff again"
     }
 
-    # values of the offset row
+    return [TableSigmas $table]
+}
+
+# Sigma and sample count of the offset row at each of its corners, from a
+# values.csv of signoff
+proc ::orpine::verify::TableSigmas {table} {
+    variable offset
     set values [dict create]
     set lines [split [string trim [ReadFile $table]] \n]
     if {[::csv::split [lindex $lines 0]] ne {row where value unit netlist}} {
@@ -702,7 +759,7 @@ proc ::orpine::verify::OpenRows {path} {
 # section into the report. Returns the comparison with seconds and base.
 # only, when given, is a list of NAME@CORNER patterns (glob) of the
 # predictions to check, for example q@tt, and the others are left out.
-proc ::orpine::verify::verify {spec path build jobs {progress ""} {benches ""} {only ""}} {
+proc ::orpine::verify::verify {spec path build jobs {progress ""} {benches ""} {only ""} {mc ""}} {
     variable root
     variable mapping
     set started [clock milliseconds]
@@ -723,9 +780,10 @@ proc ::orpine::verify::verify {spec path build jobs {progress ""} {benches ""} {
         }
     }
     set predictions [Predictions [dict get [::orpine::sizes::read $sizes_path] figures]]
+    set all $predictions
     if {$only ne ""} {
         set predictions [dict filter $predictions script {key entry} {
-            expr {[lsearch -glob $only $key] >= 0}
+            Chosen $only $key
         }]
         if {[dict size $predictions] == 0} {
             Fail "no prediction matches [join $only {, }]"
@@ -751,9 +809,9 @@ proc ::orpine::verify::verify {spec path build jobs {progress ""} {benches ""} {
         foreach bench {tune noise} {
             dict set first $bench@$corner [Run $spec $benches $runs_folder $bench $corner]
         }
-        if {[dict exists $predictions vtune_trim@$corner]} {
+        if {[dict exists $predictions f0@$corner] && [dict exists $all vtune_trim@$corner]} {
             dict set first tune_fixed@$corner [Run $spec $benches $runs_folder tune_fixed $corner \
-                [dict get $predictions vtune_trim@$corner value]]
+                [dict get $all vtune_trim@$corner value]]
         }
     }
     set runs [run_benches $first $netlist $jobs $progress]
@@ -782,7 +840,11 @@ proc ::orpine::verify::verify {spec path build jobs {progress ""} {benches ""} {
     # offset samples and the comparison
     set samples [dict create]
     if {[llength [dict keys $predictions offset_sigma@*]] > 0} {
-        set samples [offset_samples [file join $build signoff $block] $netlist]
+        if {$mc ne ""} {
+            set samples [mc_samples $mc $netlist]
+        } else {
+            set samples [offset_samples [file join $build signoff $block] $netlist]
+        }
     }
     set open [OpenRows [file join $root signoff pending]]
     set result [compare $predictions $runs $samples $open]
@@ -790,8 +852,21 @@ proc ::orpine::verify::verify {spec path build jobs {progress ""} {benches ""} {
     dict set result base $base
     dict set result seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
-    write_section $report "Prediction check" [section $result]
+    # A run of some predictions leaves the report's table as it was.
+    if {$only eq ""} {
+        write_section $report "Prediction check" [section $result]
+    }
     return $result
+}
+
+# Whether key matches one of the glob patterns
+proc ::orpine::verify::Chosen {patterns key} {
+    foreach pattern $patterns {
+        if {[string match $pattern $key]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # ------------------------------------------------------------------------------

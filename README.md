@@ -65,7 +65,7 @@ it.
 | `make char-mc` | the same with the full 200 Monte Carlo samples |
 | `make write` | sizes the biquad and writes its netlist and Magic script (`make size` sizes only) |
 | `make verify` | the prediction check: re-simulates the sizer's predictions with the benches and holds each to its tolerance |
-| `make mc SAMPLES=N` | the offset bench with N mismatch samples at tt, ss_hot and ff_cold through `signoff sim`, outside CI |
+| `make mc SAMPLES=N` | the offset bench with N mismatch samples (100 by default) at tt, ss_hot and ff_cold through `signoff sim`, and the prediction check of the offset sigma against them, outside CI |
 
 `make test` fails when a test outside tests/known_misses fails or when a
 signoff run ends in SIGNOFF FAIL or SIGNOFF ERROR. CI calls .ci/run, which

@@ -28,7 +28,8 @@ The options are listed below.
 | `--build FOLDER` | writes the outputs to FOLDER instead of build |
 | `--char FOLDER` | reads and writes the characterisation in FOLDER instead of char under the build folder |
 | `--jobs N` | runs at most N ngspice runs at once, one thread each; the core count by default |
-| `--only LIST` | verify checks only the predictions NAME@CORNER of the comma-separated list (glob patterns, for example q@tt) |
+| `--only LIST` | verify checks only the predictions NAME@CORNER of the comma-separated list (glob patterns, for example q@tt), and leaves the report's table as it was |
+| `--mc FOLDER` | verify holds the offset sigma to the samples of `make mc` in FOLDER (one values file of signoff sim per corner) with the prediction's own 25 % tolerance, in place of the chi-square interval of signoff's 30 samples |
 | `--samples N` | takes N Monte Carlo samples per mismatch point, at least 2; 200 by default, 40 in `make char` |
 
 characterise rebuilds a table only when the content hash in its header (kit
