@@ -14,7 +14,6 @@ CELLS          := gm_cell gm_cell_in tune_gen
 CONFIGS        := gmc_biquad pierce_xo
 BLOCKS         := gmc_biquad pierce_xo
 SIZER          := bin/orpine-sizer
-SIZED          := build/gmc_biquad
 
 .PHONY: all layout char char-mc size write verify mc reports test unit signoff pending clean
 

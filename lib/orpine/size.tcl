@@ -32,7 +32,6 @@ namespace eval ::orpine::size {
         pair_gm_id      18.0
         pair_w_max      20.0
         load_l          3.0
-        load_gm_id      11.0
         loop_share      0.30
         tail_l          2.0
         tail_reserve    0.03
@@ -313,7 +312,6 @@ proc ::orpine::size::PairPeak {context corner id_tail w_side peak} {
     set l   [dict get $design pair_l]
     set low  0.05
     set high [expr {$vcm - 0.05}]
-    set table [Table $context $corner gmid nmos]
     for {set step 0} {$step < 50} {incr step} {
         set source [expr {($low + $high) / 2.0}]
         set vds_a [expr {$vcm - $peak - $source}]
@@ -341,8 +339,6 @@ proc ::orpine::size::WidthForHeadroom {context corner type l current vds what} {
         Stop headroom [format "%s has %.0f mV of VDS at %s, no room above VDSsat" $what \
             [expr {$vds * 1e3}] $corner]
     }
-    set table [Table $context $corner gmid $type]
-
     # VDSsat falls as gm/ID rises. The bisection runs on gm/ID.
     set low 3.0
     set high 30.0

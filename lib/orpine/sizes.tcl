@@ -108,20 +108,15 @@ proc ::orpine::sizes::snap {value} {
     return [microns $nm]
 }
 
-# A dict of unique keys, since dict keeps only the last of two
+# A dict of unique keys, read as the spec reader reads its sections, with
+# the refusal under the sizes file's error code
 proc ::orpine::sizes::Dict {key value} {
-    if {[catch {llength $value} count]} {
-        Refuse $key "not a dict ($count)"
-    }
-    if {$count % 2} {
-        Refuse $key "not a dict ($count elements, an odd count)"
-    }
-    set result [dict create]
-    foreach {name item} $value {
-        if {[dict exists $result $name]} {
-            Refuse [Join $key $name] "given twice"
+    if {[catch {::orpine::spec::Dict $key $value $key} result details]} {
+        set code [dict get $details -errorcode]
+        if {[lrange $code 0 1] eq {ORPINE SPEC}} {
+            return -code error -errorcode [list ORPINE SIZES [lindex $code 2]] $result
         }
-        dict set result $name $item
+        return -options $details $result
     }
     return $result
 }
