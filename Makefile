@@ -48,7 +48,8 @@ verify: write
 
 # The offset row with more mismatch samples than CI takes, outside CI. Each
 # corner's values are kept, because signoff sim empties its folder, and the
-# prediction check holds the offset sigma to them.
+# prediction check holds the offset sigma to them. The cmrr and psrr rows
+# follow at tt, each with its least sample printed.
 SAMPLES ?= 100
 mc: write
 	rm -rf build/gmc_biquad/mc
@@ -60,6 +61,21 @@ mc: write
 			build/gmc_biquad/mc/$$corner.csv || exit 1; \
 	done
 	tclsh $(SIZER) --only 'offset_sigma@*' --mc build/gmc_biquad/mc verify spec/gmc_biquad.tcl
+	for bench in cmrr psrr; do \
+		signoff sim signoff/gmc_biquad.toml $$bench --schematic --corner tt \
+			--samples $(SAMPLES) || exit 1; \
+		cp build/signoff/gmc_biquad.sim.$$bench/spec/values.csv \
+			build/gmc_biquad/mc/$$bench.csv || exit 1; \
+		tclsh bin/least-sample --samples $(SAMPLES) build/gmc_biquad/mc/$$bench.csv $$bench \
+			|| exit 1; \
+	done
+
+# Trim and headroom at the spec's crossings, outside CI. It runs on the
+# netlist of the last make write and does not write it again, because a new
+# netlist would date the samples that make mc keeps.
+.PHONY: crossings
+crossings:
+	tclsh $(SIZER) crossings spec/gmc_biquad.tcl
 
 # gmc_biquad's report is written by size.
 reports: char

@@ -57,8 +57,14 @@ orpine-sizer plan, section 2), each with the test or run that covers it.
      - The cmfb bench is a command that copies the extracted netlist, moves
        the load gates of each loop onto a new node and inserts a Tian probe
        there.
-     - Test that exactly the expected gates moved and one comparison with a
-       probe drawn in the schematic, not built yet, step 6.
+     - The cmfb bench moves the gates on a copy of the netlist that signoff
+       gives it (cmfb note, section 9). Test probe-gates-exact: each loop
+       moves exactly the eight loop units of its two cells; tests
+       probe-gates-missing, probe-gates-twice-* and probe-command-no-gates
+       fail with a message. Test probe-hand-drawn holds the bench to the
+       probe drawn by hand into a copy of the schematic (58.53 against
+       58.52 deg, 35.820 against 35.820 dB on v1). Run on the extracted
+       netlist, not built yet, step 6.
    * - 3
      - Halving C2 raises f0 by 1.38, and the trim pulls it back because the
        V-to-I stage reaches almost zero current at vtune = 0.2 V, so f0_tuned
@@ -116,9 +122,9 @@ orpine-sizer plan, section 2), each with the test or run that covers it.
        sigma_out <= 1.314 mV (tests report-biquad-k and
        report-biquad-sigma_out). The factor comes from a numerical integral
        over the chi distribution and agrees with 20000 fixed-seed draws
-       (test offset-factor-monte-carlo). Offset row at tt, ss_hot and
-       ff_cold, not built yet, step 5 on the schematic and step 6 on the
-       extracted layout.
+       (test offset-factor-monte-carlo). The offset row is met on the
+       schematic at tt, ss_hot and ff_cold (sigma 0.916 mV, benches note,
+       section 2). On the extracted layout, not built yet, step 6.
    * - 7
      - At vcm = 0.6 V and ss_hot the trim doubles the tail current, pair VGS
        reaches 0.55 V to 0.65 V and tail VDSsat 0.15 V to 0.22 V, so tail and
@@ -129,8 +135,10 @@ orpine-sizer plan, section 2), each with the test or run that covers it.
        VDSsat + 50 mV at the trimmed current at every corner and crossing.
      - Tests gm_cell-tt-headroom and gm_cell-ss_hot-headroom (and the other
        three corners), gm_cell only. Sizer check with a case just past
-       the margin, not built yet, step 4. Crossing run at slow and cold, not
-       built yet, step 5.
+       the margin, not built yet, step 4. The crossing run on the schematic
+       (make crossings, run C1, benches note, section 4) gives ss_cold
+       41 mV to spare; the misses at ff_hot, ss_bcs, ss_hot and sf_hot are
+       listed.
    * - 8
      - A crossing miss found after its row has left signoff/pending can
        neither be listed again nor added as a corner without failing CI, and
@@ -144,8 +152,10 @@ orpine-sizer plan, section 2), each with the test or run that covers it.
        corner in the spec files unchanged, and spec-locked-dropped and
        spec-locked-changed show that a dropped or changed corner is reported.
        The spec files add the crossings ss_cold, ff_hot, ss_bcs and ff_wcs.
-       Crossing run recorded in doc/, not built yet, step 5 on the schematic
-       and step 10 on the extracted layout.
+       The crossing run on the schematic is recorded in the benches note,
+       section 4 (run C1): every crossing meets the tune rows, and the
+       headroom misses at ff_hot and ss_bcs narrow orpine:study:crossings.
+       Run on the extracted layout, not built yet, step 10.
 
 3 Second review
 ===============
@@ -179,8 +189,10 @@ five cases hold, and the table below lists them in the form of section 2.
      - Second review studies, section 1 (behavioural). The gm_cell study
        (gm_cell note, section 5) gives a secant Gm at +-100 mV of 0.847 of
        small-signal at tt and 0.724 at ff_cold. Listed as
-       orpine:cell:gm_cell:linear_range. Large-signal gain and HD3 of the
-       sized biquad with the hd3 bench, not built yet, step 5.
+       orpine:cell:gm_cell:linear_range. The hd3 bench gives the sized
+       biquad -16.3 dBc (ff_cold) to -35.4 dBc (ss_hot) at 200 mVpp (benches
+       note, section 2), held against a behavioural cubic tone within 1 dB
+       (tests/hd3.test).
    * - 2
      - A spec with gain_db = 6 is accepted, the four identical cells give
        H(0) = Gm1a/Gm1b = 1, and the prediction check passes because it
@@ -211,7 +223,7 @@ five cases hold, and the table below lists them in the form of section 2.
        ideal cells, tests report-biquad-Q_at_C_load_min and the two after
        it). The load relation agrees with an ngspice run of ideal cells
        (tests biquad-loaded-ngspice-q and biquad-loaded-ngspice-unequal).
-       Tune bench at both ends of the load range, not built yet, step 5. Port
+       Tune bench at both ends of the load range, not built yet. Port
        table and datasheet, not built yet, step 8.
    * - 4
      - The prediction check runs at tt only and covers neither the trimmed
@@ -231,8 +243,11 @@ five cases hold, and the table below lists them in the form of section 2.
        char-check-*); a table whose VSB labels are swapped fails (test
        check-vsb-swapped), and the body-effect shift agrees with a linear
        extrapolation within 3.6 % (test vth-elr-body). The noise tables
-       carry the same VSB axis, and the report reads the pair at VSB 0.4 V. Prediction check at every corner, not built yet,
-       step 4, and at the crossings, step 5.
+       carry the same VSB axis, and the report reads the pair at VSB 0.4 V.
+       The prediction check holds the trimmed current, the tuning ends and
+       the loop figures at every corner and crossing. The headroom margins
+       are measured by make crossings (run C1) and not held by the
+       prediction check yet (orpine:study:predictions).
    * - 5
      - The spec file example of the plan sets vcm to 0.6 V, while the port
        table and the headroom design use 0.7 V.
@@ -287,8 +302,9 @@ lists the six findings in the form of section 2.
      - Servo time constant raised to 1e6 s. The correction is centred on the
        gains of every corner (0.674 dB) and leaves -0.13 dB to +0.13 dB.
      - Tests gm_cell-CORNER-gain-corrected at the five locked corners, and
-       the centring cases in tests/checks.test. Biquad gain with the
-       correction, not built yet, step 5.
+       the centring cases in tests/checks.test. The biquad gain with the
+       correction is -0.119 dB to +0.252 dB on the schematic (benches note,
+       section 2).
    * - 2
      - Finite cell gain lowers the pole Q to 0.7071 sqrt(1 + 2/A + 4/A^2) /
        (1 + 3/A). With exact capacitors the biquad gives Q = 0.6645 at tt and
@@ -298,7 +314,8 @@ lists the six findings in the form of section 2.
      - The sizer pre-distorts C1/C2 by the same relation, about 1.76 at the
        tt gain. Listed in orpine:cell:gm_cell:output_gain.
      - Equation with its worked number, step 2. Prediction check of Q, step
-       4. q row on the schematic, step 5.
+       4. The q row is met on the schematic, 0.7096 to 0.7272 (benches note,
+       section 2).
    * - 3
      - At the crossing ff, 125 C, 1.08 V the trimmed cell leaves xnb 10 mV
        and the pair 50 mV above VDSsat at DC, and at the 200 mVpp peak the
@@ -307,7 +324,9 @@ lists the six findings in the form of section 2.
      - Listed in orpine:study:crossings. The crossing run of step 5 decides
        between keeping the corner with a mended pair or tail reference and
        narrowing the row.
-     - Crossing run on the schematic, step 5.
+     - Crossing run on the schematic (run C1): at ff_hot the Gm1a pair keeps
+       24 mV less than the rule at rest and 111 mV less at the peak, while
+       every tune row is met. The row is narrowed to it.
    * - 4
      - At ss_hot the trim stopped 0.4 % short of its target, where xmv of
        tune_gen kept 53 mV. At the target it kept 49 mV.
@@ -399,8 +418,10 @@ the sizing, and 10, 12 and 13 by the prediction check.
        every corner and crossing and at both vtune ends at tt (section 17),
        and the loop model has a case just past each limit (tests/cmfb.test).
        The probe study of the cmfb note ran both loops at the five corners
-       and the vtune ends. The cmfb bench at ss_hot and ff_cold comes with
-       the schematic benches.
+       and the vtune ends. The cmfb bench of the block gives a least margin
+       of 56.2 deg at the locked corners and 53.97 deg at vtune 1.0 V at tt,
+       and the prediction check holds both loops at every corner, crossing
+       and vtune end (cmfb note, section 9).
    * - 12
      - A trim that cannot bracket -90 degrees voids its run, so the halved
        C2 at ff_cold is never caught.

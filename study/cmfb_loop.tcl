@@ -12,6 +12,7 @@ package require orpine::ngspice
 package require orpine::measure
 package require orpine::spec
 package require orpine::cmfb
+package require orpine::probe
 
 # ------------------------------------------------------------------------------
 # Corners and points
@@ -198,50 +199,10 @@ proc ::cmfb_loop::pair_setup {pair} {
 # Probe figures and model inputs
 # ------------------------------------------------------------------------------
 
-# Loop gain at the lowest frequency, and the unity crossing interpolated in
-# log f with the phase unwrapped from there.
+# Loop gain, unity crossing and margin of the loop that the deck wrote
 proc ::cmfb_loop::probe_figures {path} {
     lassign [orpine::measure::read_columns $path 3] frequencies reals imaginaries
-    set degrees [expr {180.0 / acos(-1.0)}]
-    set magnitudes {}
-    set phases {}
-    set previous ""
-    set turns 0.0
-    foreach re $reals im $imaginaries {
-        lappend magnitudes [expr {hypot($re, $im)}]
-        set phase [expr {atan2($im, $re) * $degrees + $turns}]
-        if {$previous ne ""} {
-            while {$phase - $previous > 180.0} {
-                set phase [expr {$phase - 360.0}]
-                set turns [expr {$turns - 360.0}]
-            }
-            while {$phase - $previous < -180.0} {
-                set phase [expr {$phase + 360.0}]
-                set turns [expr {$turns + 360.0}]
-            }
-        }
-        set previous $phase
-        lappend phases $phase
-    }
-    if {[lindex $magnitudes 0] <= 1.0} {
-        error "loop gain at [lindex $frequencies 0] Hz is not above one in $path"
-    }
-    for {set index 1} {$index < [llength $frequencies]} {incr index} {
-        set above [lindex $magnitudes $index-1]
-        set below [lindex $magnitudes $index]
-        if {$above > 1.0 && $below <= 1.0} {
-            set fraction [expr {log($above) / (log($above) - log($below))}]
-            set low  [lindex $frequencies $index-1]
-            set high [lindex $frequencies $index]
-            set first [lindex $phases $index-1]
-            set phase [expr {$first + $fraction * ([lindex $phases $index] - $first)}]
-            return [dict create \
-                loop_gain_db [expr {20.0 * log10([lindex $magnitudes 0])}] \
-                unity_hz     [expr {exp(log($low) + $fraction * (log($high) - log($low)))}] \
-                pm_deg       [expr {180.0 + $phase}]]
-        }
-    }
-    error "loop gain never falls to one in $path"
+    return [orpine::probe::figures $frequencies [lmap re $reals im $imaginaries {list $re $im}]]
 }
 
 # Conductance of a cell's pair to the common mode of its drains. The pair

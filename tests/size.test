@@ -600,4 +600,32 @@ test size-grid {widths round to the nearest 0.05 um, at least one step} -body {
     lmap value {1.234 1.224 13.649 0.01 2} {orpine::size::Grid $value}
 } -result {1.25 1.20 13.65 0.05 2.00}
 
+# ------------------------------------------------------------------------------
+# Coupling of the two common-mode loops
+# ------------------------------------------------------------------------------
+
+# loop_gm of other = 10 uS * 100 uS / 20 uS = 50 uS, held = 10 + 50 = 60 uS,
+# coupling = 5 uS * 6 uS / 60 uS = 0.5 uS
+set coupled_other {gm_sense 10e-6 g_master 20e-6 gm_loop 100e-6 g_out 10e-6
+    c_node 7e-12 c_cmfb 0.2e-12 c_tail 0.1e-12 i_load 40e-6 mismatch 0.0 g_cm 6e-6}
+set coupled_inputs {gm_sense 10e-6 g_master 20e-6 gm_loop 100e-6 g_out 3e-6
+    c_node 10e-12 c_cmfb 0.2e-12 c_tail 0.1e-12 i_load 40e-6 mismatch 0.0 g_cm 5e-6}
+
+test coupled-conductance-hand "the other loop's return path takes g_cm^2 over its held conductance" -body {
+    format %.4f [expr {1e6 * [orpine::size::CoupledConductance $coupled_inputs $coupled_other]}]
+} -result 2.5000
+
+test coupled-conductance-order "the node's own conductance is kept, not the other's" -body {
+    # held by the first loop: 3 + 10 * 100 / 20 = 53 uS, 10 - 30/53 uS
+    format %.4f [expr {1e6 * [orpine::size::CoupledConductance $coupled_other $coupled_inputs]}]
+} -result 9.4340
+
+test coupled-conductance-negative "a return path larger than the node conductance fails" -body {
+    orpine::size::CoupledConductance [dict replace $coupled_inputs g_cm 30.1e-6] $coupled_other
+} -returnCodes error -match glob -result {common-mode conductance * with the other loop closed is not positive}
+
+test coupled-conductance-just-positive "a return path just below the node conductance passes" -body {
+    expr {[orpine::size::CoupledConductance [dict replace $coupled_inputs g_cm 29.9e-6] $coupled_other] > 0.0}
+} -result 1
+
 cleanupTests

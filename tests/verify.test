@@ -330,21 +330,63 @@ test verify-unlisted-gap {a prediction without a bench figure that is not listed
 
 test verify-listed-gap {a listed prediction is printed as not simulated and passes} -body {
     set result [compared [predicted {
-        loop_gain_db_v1@tt 33.9 dB abs 3.0 cmfb
-        loop_gain_db_v1@ss_hot 24.8 dB abs 3.0 cmfb
+        margin_sense@ss_hot -0.110 V abs 0.02 cell
+        margin_sense@sf_hot -0.041 V abs 0.02 cell
         margin_pair_peak@tt 0.035 V abs 0.02 cell
     }] {}]
     set result [dict merge $result {base .}]
     list [dict get $result failures] [llength [dict get $result listed]] \
-        [regexp {not simulated: loop_gain_db_v1 at tt, ss_hot; the cmfb probe bench comes later \(orpine:study:predictions\)} \
+        [regexp {not simulated: margin_sense at ss_hot, sf_hot; the headroom margins need [^\n]* \(orpine:study:predictions\)} \
             [orpine::verify::lines $result]] \
         [regexp {not simulated: margin_pair_peak at tt;} [orpine::verify::lines $result]]
 } -result {{} 3 1 1}
 
 test verify-listed-closed-row {a listed prediction fails once its pending row is gone} -body {
-    set result [orpine::verify::compare [predicted {pm_deg_out@tt 55.0 deg abs 10.0 cmfb}] {} {} {}]
+    set result [orpine::verify::compare [predicted {margin_xmv@tt_vtune_high -0.17 V abs 0.02 cell}] {} {} {}]
     dict get $result failures
-} -result {{pm_deg_out@tt is listed as not simulated, but signoff/pending has no row orpine:study:predictions}}
+} -result {{margin_xmv@tt_vtune_high is listed as not simulated, but signoff/pending has no row orpine:study:predictions}}
+
+test verify-loop-figures "the loop figures are read from the cmfb probe, the error in mV" -body {
+    set runs [dict create cmfb@tt [tuned cmfb tt {
+        loop_gain_db_v1 35.8 pm_deg_v1 58.5 pole_hz_v1 29.7e3 cm_error_mv_v1 -0.39
+    }]]
+    set result [compared [predicted {
+        loop_gain_db_v1@tt 33.9 dB abs 3.0 cmfb
+        pm_deg_v1@tt 54.8 deg abs 10.0 cmfb
+        cm_error_v1@tt 0.0007 V abs 0.015 cmfb
+        cm_pole_v1@tt 43.4e3 Hz rel 0.25 cmfb
+    }] $runs]
+    list [verdicts $result] [llength [dict get $result failures]]
+} -result {{{loop_gain_db_v1 tt pass} {pm_deg_v1 tt pass} {cm_error_v1 tt pass} {cm_pole_v1 tt fail}} 1}
+
+test verify-listed-miss "a failing figure with a pending row of its own is a listed miss" -body {
+    set runs [dict create cmfb@tt [tuned cmfb tt {pole_hz_v1 29.7e3}] \
+        cmfb@ss_hot [tuned cmfb ss_hot {pole_hz_v1 120e3}]]
+    set result [orpine::verify::compare [predicted {
+        cm_pole_v1@tt 43.4e3 Hz rel 0.25 cmfb
+        cm_pole_v1@ss_hot 122.1e3 Hz rel 0.25 cmfb
+    }] $runs {} {orpine:study:predictions orpine:study:predictions:cm_pole_v1}]
+    list [dict get $result failures] [llength [dict get $result misses]] \
+        [string match "cm_pole_v1 at tt outside its tolerance:*(orpine:study:predictions:cm_pole_v1)" \
+            [lindex [dict get $result misses] 0]]
+} -result {{} 1 1}
+
+test verify-listed-miss-other "a pending row of one figure leaves the others failing" -body {
+    set runs [dict create cmfb@tt [tuned cmfb tt {pole_hz_v1 29.7e3 pole_hz_out 150e3}]]
+    set result [orpine::verify::compare [predicted {
+        cm_pole_v1@tt 43.4e3 Hz rel 0.25 cmfb
+        cm_pole_out@tt 256.8e3 Hz rel 0.25 cmfb
+    }] $runs {} {orpine:study:predictions orpine:study:predictions:cm_pole_v1}]
+    list [llength [dict get $result misses]] [llength [dict get $result failures]] \
+        [string match "cm_pole_out at tt outside*" [lindex [dict get $result failures] 0]]
+} -result {1 1 1}
+
+test verify-listed-miss-met "a pending row of a figure that passes everywhere must be dropped" -body {
+    set runs [dict create cmfb@tt [tuned cmfb tt {pole_hz_v1 43.0e3}]]
+    set result [orpine::verify::compare [predicted {cm_pole_v1@tt 43.4e3 Hz rel 0.25 cmfb}] $runs {} \
+        {orpine:study:predictions orpine:study:predictions:cm_pole_v1}]
+    list [dict get $result misses] [dict get $result failures]
+} -result {{} {{cm_pole_v1 lies within its tolerance at every corner, so signoff/pending must drop orpine:study:predictions:cm_pole_v1}}}
 
 test verify-garbled-prediction {a prediction without a tolerance kind stops the check} -body {
     compared {q@tt {value 0.71 unit {} tolerance 0.05 bench tune}} {}
@@ -514,10 +556,15 @@ test verify-real-outputs {verify on the written biquad, every bench figure withi
     }
     set report [Read [file join $build gmc_biquad gmc_biquad_report.md]]
     set compared [regexp -all -line {^\| \S+ \| \S+ \| [^|]+ \| [^|]+ \| [^|]+ \| (pass|fail|no figure) \|} $report]
-    set missed [regexp -all -line {^\| (?!offset_sigma )\S+ \| \S+ \| [^|]+ \| [^|]+ \| [^|]+ \| (fail|no figure) \|} $report]
+    set missed 0
+    foreach {line name} [regexp -all -inline -line {^\| (\S+) \| \S+ \| [^|]+ \| [^|]+ \| [^|]+ \| (?:fail|no figure) \|} $report] {
+        if {$name ne "offset_sigma" && "orpine:study:predictions:$name" ni [orpine::verify::OpenRows [file join $root signoff pending]]} {
+            incr missed
+        }
+    }
     list [expr {$status in {0 1}}] $failures [expr {$compared == $expected}] $missed \
         [regexp {\n## 20 Prediction check\n} $report] \
-        [regexp {not simulated: loop_gain_db_v1 at } $text] \
+        [regexp {not simulated: margin_sense at } $text] \
         [file isdirectory [file join $build gmc_biquad verify tune_tt]]
 } -result {1 {} 1 0 1 1 1}
 

@@ -22,3 +22,7 @@ package ifneeded orpine::size          1.0 [list source [file join $dir size.tcl
 package ifneeded orpine::sizing_report 1.0 [list source [file join $dir sizing_report.tcl]]
 package ifneeded orpine::cmfb          1.0 [list source [file join $dir cmfb.tcl]]
 package ifneeded orpine::verify        1.0 [list source [file join $dir verify.tcl]]
+package ifneeded orpine::probe         1.0 [list source [file join $dir probe.tcl]]
+package ifneeded orpine::spectrum      1.0 [list source [file join $dir spectrum.tcl]]
+package ifneeded orpine::settle        1.0 [list source [file join $dir settle.tcl]]
+package ifneeded orpine::crossings     1.0 [list source [file join $dir crossings.tcl]]

@@ -1267,9 +1267,14 @@ proc ::orpine::size::Cmfb {result runs} {
     set loops {}
     set points [dict create]
     foreach {name corner id_tail} $cases {
+        set both [dict create]
         foreach loop {v1 out} {
-            set inputs [LoopInputs $result $corner $id_tail $loop]
-            set figures [::orpine::cmfb::loop [dict remove $inputs i_load mismatch]]
+            dict set both $loop [LoopInputs $result $corner $id_tail $loop]
+        }
+        foreach loop {v1 out} other {out v1} {
+            set inputs [dict get $both $loop]
+            dict set inputs g_out [CoupledConductance $inputs [dict get $both $other]]
+            set figures [::orpine::cmfb::loop [dict remove $inputs i_load mismatch g_cm]]
             set error [::orpine::cmfb::correction [dict create \
                 loop_gm [dict get $figures loop_gm] g_out [dict get $inputs g_out] \
                 i_load [dict get $inputs i_load] share_design $share \
@@ -1285,6 +1290,22 @@ proc ::orpine::size::Cmfb {result runs} {
     dict set result cmfb loops $loops
     dict set result cmfb check [::orpine::cmfb::check $points $share]
     return $result
+}
+
+# Conductance of a node pair to its common mode with the other loop closed.
+# A common-mode step on one pair moves the tail current of the cell that it
+# drives (Gm2a from v1, Gm1b from the output) by g_cm, the other pair moves
+# against it by that over its conductance with its loop closed, and the cell
+# that it drives back returns g_cm of that. The path is positive feedback,
+# so it takes conductance off the pair.
+proc ::orpine::size::CoupledConductance {inputs other} {
+    set other_loop [::orpine::cmfb::loop [dict remove $other i_load mismatch g_cm]]
+    set held [expr {[dict get $other g_out] + [dict get $other_loop loop_gm]}]
+    set coupled [expr {[dict get $inputs g_out] - [dict get $inputs g_cm] * [dict get $other g_cm] / $held}]
+    if {$coupled <= 0.0} {
+        error [format "common-mode conductance %.3g S with the other loop closed is not positive" $coupled]
+    }
+    return $coupled
 }
 
 # Least cell tail width, from least on, at which the narrower of the sense
@@ -1474,6 +1495,7 @@ proc ::orpine::size::LoopInputs {result corner id_tail loop} {
     set g_out 0.0
     set drains 0.0
     set inputs_moving 0.0
+    set g_cm 0.0
     foreach {factor moving} $cells {
         set current [expr {$factor * $id_tail}]
         set pair_side [expr {$factor * [dict get $widths pair]}]
@@ -1488,6 +1510,9 @@ proc ::orpine::size::LoopInputs {result corner id_tail loop} {
         set g_tail [expr {[dict get $tail gds_id] * $current}]
         set driven [expr {$moving ? $gm + $gds : $gds}]
         set g_out [expr {$g_out + $g_tail * $driven / ($gm + $gmb + $gds + $g_tail)}]
+        if {$factor == 1.0} {
+            set g_cm [expr {$g_tail * $gm / ($gm + $gmb + $gds + $g_tail)}]
+        }
         set g_out [expr {$g_out + [dict get $load gds_id] * $current}]
         set drains [expr {$drains + $pair_side * [dict get $pair cdd_w] \
             + $factor * [dict get $widths load] * [dict get $load cdd_w]}]
@@ -1533,7 +1558,7 @@ proc ::orpine::size::LoopInputs {result corner id_tail loop} {
 
     return [dict create gm_sense $gm_sense g_master $g_master gm_loop $gm_loop \
         g_out $g_out c_node $c_node c_cmfb $c_cmfb c_tail $c_tail \
-        i_load $load_current mismatch $mismatch]
+        i_load $load_current mismatch $mismatch g_cm $g_cm]
 }
 
 # Body transconductance per drain current of a pair device, from the VSB

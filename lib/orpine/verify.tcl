@@ -13,6 +13,7 @@ package require orpine::ngspice
 package require orpine::mismatch
 package require orpine::report
 package require orpine::size
+package require orpine::probe
 package provide orpine::verify 1.0
 
 namespace eval ::orpine::verify {
@@ -37,15 +38,22 @@ namespace eval ::orpine::verify {
         cell_gain_db  {cell  gain_db       1.0}
     }
 
+    # The common-mode loops of the cmfb probe, named after their node pair.
+    # The sizer's common-mode pole is the -3 dB point of the loop gain.
+    variable loops {v1 out}
+    foreach loop $loops {
+        dict set mapping loop_gain_db_$loop [list cmfb loop_gain_db_$loop 1.0]
+        dict set mapping pm_deg_$loop       [list cmfb pm_deg_$loop       1.0]
+        dict set mapping cm_pole_$loop      [list cmfb pole_hz_$loop      1.0]
+        dict set mapping cm_error_$loop     [list cmfb cm_error_mv_$loop  1e-3]
+    }
+    unset loop
+
     # Predictions whose bench comes later, by name pattern. Each is printed
     # as not simulated and is held open by one pending row.
     variable pending_row orpine:study:predictions
     variable not_simulated {
         margin_*        {the headroom margins need probes at the signal peak and in cmfb, which no bench prints yet}
-        loop_gain_db_*  {the cmfb probe bench comes later}
-        pm_deg_*        {the cmfb probe bench comes later}
-        cm_pole_*       {the cmfb probe bench comes later}
-        cm_error_*      {the common-mode operating-point bench comes later}
     }
 
     # Decks, the corner settings that each takes, and its .param lines that
@@ -56,8 +64,16 @@ namespace eval ::orpine::verify {
         tune_fixed  {deck tune.sp       corner {process temp vdd res cap} params {vcm ibias cload fref vtune_low vtune_high}}
         noise       {deck noise.sp      corner {process temp vdd res cap} params {vcm ibias cload fref vtune_low vtune_high swing_vpp band_low band_high}}
         cell        {deck gm_cell_gm.sp corner {process temp vdd res}     params {vcm ibias}}
+        cmfb        {deck cmfb.sp       corner {process temp vdd res cap} params {vcm ibias cload fref vtune_low vtune_high}}
+        cmfb_fixed  {deck cmfb.sp       corner {process temp vdd res cap} params {vcm ibias cload fref vtune_low vtune_high}}
     }
-    variable trimmed {tune noise}
+    variable trimmed {tune noise cmfb}
+
+    # The points of the loop predictions at the ends of the vtune range
+    variable ends {
+        tt_vtune_low  {corner tt end low}
+        tt_vtune_high {corner tt end high}
+    }
 
     # signoff's offset row, printed in mV
     variable offset {
@@ -383,15 +399,25 @@ proc ::orpine::verify::compare {predictions runs samples open_rows} {
         }
     }
 
-    # rows outside their tolerance or without a figure
+    # Rows outside their tolerance or without a figure. A figure with a
+    # pending row of its own (orpine:study:predictions:NAME) is a listed miss
+    # while it fails, and the row must go once every corner passes.
+    set misses {}
+    set failing {}
     foreach row $rows {
         set where "[dict get $row name] at [dict get $row corner]"
         switch -- [dict get $row verdict] {
             fail {
-                lappend failures [format "%s outside its tolerance: %s simulated against %s predicted, %.0f %% of it" \
+                set text [format "%s outside its tolerance: %s simulated against %s predicted, %.0f %% of it" \
                     $where [Value [dict get $row simulated] [dict get $row unit]] \
                     [Value [dict get $row predicted] [dict get $row unit]] \
                     [expr {100.0 * [dict get $row share]}]]
+                if {"$pending_row:[dict get $row name]" in $open_rows} {
+                    lappend misses "$text ($pending_row:[dict get $row name])"
+                    lappend failing [dict get $row name]
+                } else {
+                    lappend failures $text
+                }
             }
             "no figure" {
                 lappend failures "$where: [dict get $row reason]"
@@ -399,8 +425,19 @@ proc ::orpine::verify::compare {predictions runs samples open_rows} {
         }
     }
 
+    set compared [lsort -unique [lmap row $rows {dict get $row name}]]
+    foreach key $open_rows {
+        if {[string first $pending_row: $key] != 0} {
+            continue
+        }
+        set name [string range $key [string length $pending_row:] end]
+        if {$name in $compared && $name ni $failing} {
+            lappend failures "$name lies within its tolerance at every corner, so signoff/pending must drop $key"
+        }
+    }
+
     return [dict create rows $rows listed $listed trims $trims failures $failures \
-        worst [worst $rows]]
+        misses $misses worst [worst $rows]]
 }
 
 # ------------------------------------------------------------------------------
@@ -584,7 +621,7 @@ proc ::orpine::verify::Settings {spec bench corner {vtune ""}} {
     if {$vtune ne ""} {
         dict set settings vtune [format %.6f $vtune]
     }
-    if {$bench eq "tune_fixed"} {
+    if {$bench in {tune_fixed cmfb_fixed}} {
         dict set settings vtune_low  [dict get $settings vtune]
         dict set settings vtune_high [dict get $settings vtune]
     }
@@ -618,9 +655,20 @@ proc ::orpine::verify::Deck {deck settings netlist} {
     return [join $lines \n]
 }
 
-# One bench run, in a worker process of its own
+# One bench run, in a worker process of its own. The cmfb deck runs on a
+# copy of the netlist with its loops opened by the probe.
 proc ::orpine::verify::bench_run {deck settings netlist name folder} {
-    set figures [::orpine::ngspice::run [Deck $deck $settings $netlist] $folder -name $name]
+    set text [Deck $deck $settings $netlist]
+    if {$name eq "cmfb"} {
+        set channel [open $netlist r]
+        set cells [read $channel]
+        close $channel
+        set block [file rootname [file tail $netlist]]
+        set figures [dict get [::orpine::probe::run $text $cells [file tail $netlist] $block \
+            $folder] figures]
+    } else {
+        set figures [::orpine::ngspice::run $text $folder -name $name]
+    }
     ::orpine::ngspice::check_temperature [file join $folder $name.log] [dict get $settings temp]
     return $figures
 }
@@ -762,6 +810,7 @@ proc ::orpine::verify::OpenRows {path} {
 proc ::orpine::verify::verify {spec path build jobs {progress ""} {benches ""} {only ""} {mc ""}} {
     variable root
     variable mapping
+    variable ends
     set started [clock milliseconds]
     if {$benches eq ""} {
         set benches [file join $root benches]
@@ -801,7 +850,8 @@ proc ::orpine::verify::verify {spec path build jobs {progress ""} {benches ""} {
         }
     }
 
-    # tune and noise at every corner, f0 at each predicted trim
+    # tune, noise and the loops at every corner, f0 at each predicted trim,
+    # and the loops at the ends of the vtune range
     set runs_folder [file join $folder verify]
     file delete -force $runs_folder
     set first [dict create]
@@ -809,23 +859,31 @@ proc ::orpine::verify::verify {spec path build jobs {progress ""} {benches ""} {
         foreach bench {tune noise} {
             dict set first $bench@$corner [Run $spec $benches $runs_folder $bench $corner]
         }
+        if {[Needs $predictions cmfb $corner]} {
+            dict set first cmfb@$corner [Run $spec $benches $runs_folder cmfb $corner]
+        }
         if {[dict exists $predictions f0@$corner] && [dict exists $all vtune_trim@$corner]} {
             dict set first tune_fixed@$corner [Run $spec $benches $runs_folder tune_fixed $corner \
                 [dict get $all vtune_trim@$corner value]]
         }
+    }
+    lassign [dict get $spec tuning vtune] vtune_low vtune_high
+    dict for {point entry} $ends {
+        if {![Needs $predictions cmfb $point]} {
+            continue
+        }
+        set vtune [expr {[dict get $entry end] eq "low" ? $vtune_low : $vtune_high}]
+        set run [Run $spec $benches $runs_folder cmfb_fixed [dict get $entry corner] $vtune]
+        dict set run folder [file join $runs_folder cmfb_$point]
+        dict set run corner $point
+        dict set first cmfb@$point $run
     }
     set runs [run_benches $first $netlist $jobs $progress]
 
     # the cell at the trim of the tune bench
     set second [dict create]
     foreach corner $corners {
-        set needed 0
-        dict for {name entry} $mapping {
-            if {[lindex $entry 0] eq "cell" && [dict exists $predictions $name@$corner]} {
-                set needed 1
-            }
-        }
-        if {!$needed} {
+        if {![Needs $predictions cell $corner]} {
             continue
         }
         if {[catch {Trim $runs $corner} vtune]} {
@@ -857,6 +915,18 @@ proc ::orpine::verify::verify {spec path build jobs {progress ""} {benches ""} {
         write_section $report "Prediction check" [section $result]
     }
     return $result
+}
+
+# Whether a prediction at corner reads a figure of bench
+proc ::orpine::verify::Needs {predictions bench corner} {
+    variable mapping
+    foreach key [dict keys $predictions *@$corner] {
+        set name [lindex [Key $key] 0]
+        if {[dict exists $mapping $name] && [lindex [dict get $mapping $name] 0] eq $bench} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Whether key matches one of the glob patterns
@@ -974,6 +1044,15 @@ proc ::orpine::verify::section {result} {
     }
     append text [::orpine::report::Table {Figure Corners Reason} $rows]
 
+    set misses [dict get $result misses]
+    if {[llength $misses] > 0} {
+        append text "\nThe [llength $misses] misses below are listed, each under a pending\
+            row of its figure.\n\n"
+        foreach miss $misses {
+            append text "- $miss\n"
+        }
+    }
+
     set failures [dict get $result failures]
     if {[llength $failures] == 0} {
         append text "\nEvery compared figure lies within its tolerance.\n"
@@ -1053,6 +1132,9 @@ proc ::orpine::verify::lines {result} {
         lassign $pair corner value
         lappend text [format "worst: %s at %s, %.0f %% of its tolerance" $name $corner \
             [expr {100.0 * $value}]]
+    }
+    foreach miss [dict get $result misses] {
+        lappend text "listed miss: $miss"
     }
     foreach failure [dict get $result failures] {
         lappend text "failed: $failure"

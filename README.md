@@ -23,9 +23,11 @@ cell cmfb are hand-written templates in templates/ whose sizes the sizer fills
 in. gm_cell was chosen by the study in study/gm_cell_repair.tcl (gm_cell note
 in doc/gm_cell.md) and cmfb by the probe study of doc/cmfb.md. The layouts of
 gm_cell, gm_cell_in and tune_gen are drawn at the sized values; cmfb, the
-capacitor arrays and the block are not drawn yet. The tune, noise and offset
-benches (doc/benches.md) judge the binding rows on the schematic, and the
-prediction check `bin/orpine-sizer verify` re-simulates the sizer's figures. Everything that is not met or not
+capacitor arrays and the block are not drawn yet. The benches
+(doc/benches.md) judge every binding and stretch row on the schematic at the
+five locked corners, the common-mode loops by a Tian probe that the cmfb
+bench inserts into a copy of the netlist (doc/cmfb.md), and the prediction
+check `bin/orpine-sizer verify` re-simulates the sizer's figures. Everything that is not met or not
 built yet is listed in signoff/pending, which `make test` prints.
 
 ## 2 Tools
@@ -65,7 +67,8 @@ it.
 | `make char-mc` | the same with the full 200 Monte Carlo samples |
 | `make write` | sizes the biquad and writes its netlist and Magic script (`make size` sizes only) |
 | `make verify` | the prediction check: re-simulates the sizer's predictions with the benches and holds each to its tolerance |
-| `make mc SAMPLES=N` | the offset bench with N mismatch samples (100 by default) at tt, ss_hot and ff_cold through `signoff sim`, and the prediction check of the offset sigma against them, outside CI |
+| `make mc SAMPLES=N` | the offset bench with N mismatch samples (100 by default) at tt, ss_hot and ff_cold through `signoff sim` and the prediction check of the offset sigma against them, then the cmrr and psrr benches with N samples at tt and their least sample, outside CI |
+| `make crossings` | the tune bench and the headroom deck at the spec file's crossings, the locked corners and both vtune ends at tt, on the written netlist, outside CI |
 
 `make test` fails when a test outside tests/known_misses fails or when a
 signoff run ends in SIGNOFF FAIL or SIGNOFF ERROR. CI calls .ci/run, which
@@ -77,7 +80,7 @@ The folders are listed below.
 
 | Path | Contents |
 |---|---|
-| bin/ | the command line orpine-sizer |
+| bin/ | the command line orpine-sizer, and least-sample, which prints the least sample of a row for make mc |
 | spec/ | spec files of gmc_biquad and pierce_xo |
 | templates/ | hand-written netlist templates of the cells |
 | layout/ | Magic Tcl drawing procedures of the cells |

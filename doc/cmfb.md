@@ -301,12 +301,12 @@ common-mode error of about 2.6 mV (1 sigma) with the kit's A_VT of 5.2 mV um,
 and orpine::cmfb::correction gives 4 mV to 11 mV for a 2 % error of the
 tracking current over the runs of section 5.
 
-Not run either are the crossings of the corners, the probe on the extracted
-netlist (design review, finding 2), the wiring capacitance of net cmfb, the
-supply step and common-mode settling of the stretch rows, and the nodes with
-the input gates that the biquad adds (Gm2a on v1, Gm1b on the output pair).
-On the v1 pair the inputs of Gm1b sit at ideal vcm rather than on the output
-pair and its loop.
+The study did not run the probe on the extracted netlist (design review,
+finding 2), the wiring capacitance of net cmfb, or the nodes with the input
+gates that the biquad adds (Gm2a on v1, Gm1b on the output pair). On the v1
+pair the inputs of Gm1b sit at ideal vcm rather than on the output pair and
+its loop. The probe of the whole block in section 9 takes these in, except
+for the extraction.
 
 ## 8 Sizes in the block
 
@@ -330,14 +330,98 @@ tests/size.test) then puts the output common mode at 0.7002 V and v1 at
 The loop model gives the sizer's prediction of both loops at every corner
 and crossing and at both vtune ends at tt, with the tracking error from the
 mirror runs. tests/cm_pole.test holds its dominant pole at tt to a hand sum
-of the conductances and capacitances of an operating point of the block
-(43.4 kHz against 43.8 kHz on v1, 256.8 kHz against 257.3 kHz on the output).
-That hand sum takes the same terms as the model. An ac run of the block with
-one loop opened, made once outside the tests, gave 31.8 kHz on v1 and
-236.8 kHz on the output: the model leaves out the coupling of the two loops
-through the pairs of Gm2a and Gm1b, whose gates sit on the other node pair,
-the gate-drain capacitance of the tracking units that the replica node
-multiplies, and the input gates of Gm2a on v1 and of Gm1b on the output,
-and it counts the whole gate capacitance of Gm2b, whose tail follows its
-gates. The cmfb bench of the schematic benches will show whether the loop
-gain and margin move with it.
+of the conductances and capacitances of an operating point of the block,
+which takes the terms of the loop alone. In the block the two loops are
+coupled, as section 9 shows, and the sizer takes the coupling off g_out.
+
+## 9 Probe bench in the block
+
+The cmfb bench (benches/cmfb.tcl with the deck benches/cmfb.sp) measures
+both loops of the block as signoff gives it, at the trim of the tune bench.
+It copies the netlist, finds each instance of cmfb in gmc_biquad and its net
+on port cmfb, and moves every connection of that net that reaches a load
+gate onto a new net NET_gates. A connection to a subcircuit is moved only
+when the port reaches nothing but PMOS gates inside, and a PMOS drawn flat in
+the block only when its gate, and not its drain, is on the net, so the master
+diode of the cmfb cell stays behind. A voltage probe from the net to the
+gates and a current probe into the gates are added at ac 0. The bench fails
+with a message when a loop has no gates to move, when two cmfb instances
+drive one net, when the block is defined twice, when the net reaches a
+drain, a source or another device, or when the new net exists already. In
+the written block each loop moves the port cmfb of its two cells, the eight
+loop units xe1, xe2, xf1 and xf2 of each cell, and nothing else
+(tests/probe.test).
+
+The deck then runs one ac sweep per injection and loop, from 1 Hz to 1 GHz
+at 20 points a decade, with the inputs silent. With Tv = -v(net)/v(gates)
+under voltage injection and Ti = -i/(i + 1) under current injection,
+T = (Tv Ti - 1)/(Tv + Ti + 2). The loop gain is |T| at 1 Hz, the pole is the
+-3 dB point of |T| and the margin is 180 deg plus the phase of T at the unity
+crossing, both interpolated in log f. A loop whose |T| at 1 Hz is one or
+less, whose phase there is more than 45 deg from zero, or which does not
+cross one below 1 GHz fails. The bench prints pm_deg and loop_gain_db once
+for each loop, so that signoff judges both, and the figures of each loop
+under names of their own. It runs in about 7 s a corner on one core.
+
+The same probe was drawn by hand into a copy of the netlist at vtune
+0.336 V at tt and worked out in the control language. It gave 58.52 deg and
+35.820 dB on v1 and 58.11 deg and 21.346 dB on the output loop, against
+58.53 deg and 35.820 dB, 58.15 deg and 21.346 dB from the bench.
+
+The bench at the trims of run SO1 and the sizer's prediction (run S3, the
+model below) are listed below for both loops. The prediction check
+(bin/orpine-sizer verify) runs the same deck at every corner of the spec
+file and at both vtune ends at tt, and holds the loop gain to 3 dB, the
+margin to 10 deg, the pole to 25 % and the common-mode error to 15 mV.
+
+| Point | Loop | Loop gain, bench (dB) | Loop gain, sizer (dB) | PM, bench (deg) | PM, sizer (deg) | Pole, bench (kHz) | Pole, sizer (kHz) | CM error, bench (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | v1 | 35.82 | 35.9 | 58.53 | 54.5 | 29.72 | 34.42 | -0.39 |
+| tt | out | 21.35 | 21.4 | 58.15 | 54.6 | 218.5 | 243.9 | +0.19 |
+| ss_hot | v1 | 27.36 | 25.6 | 66.62 | 60.9 | 71.64 | 111.2 | +4.99 |
+| ss_hot | out | 17.86 | 17.7 | 67.24 | 61.2 | 302.5 | 375.3 | +2.78 |
+| ff_cold | v1 | 38.83 | 39.3 | 56.87 | 50.3 | 19.49 | 23.08 | -6.34 |
+| ff_cold | out | 22.40 | 22.9 | 56.21 | 50.6 | 176.7 | 199.2 | -4.20 |
+| sf_hot | v1 | 29.60 | 27.3 | 60.99 | 58.2 | 62.66 | 91.51 | +2.06 |
+| sf_hot | out | 19.47 | 18.5 | 61.37 | 59.0 | 277.0 | 335.0 | +0.64 |
+| fs_cold | v1 | 38.84 | 39.3 | 57.64 | 52.7 | 20.19 | 23.29 | -1.36 |
+| fs_cold | out | 22.29 | 22.7 | 56.62 | 52.4 | 189.2 | 211.7 | +0.26 |
+| tt, vtune 0.2 V | v1 | 36.99 | 37.5 | 62.95 | 59.1 | 13.79 | 14.78 | -2.14 |
+| tt, vtune 0.2 V | out | 21.46 | 21.9 | 62.07 | 58.2 | 115.1 | 122.3 | -0.50 |
+| tt, vtune 1.0 V | v1 | 31.56 | 30.9 | 53.97 | 50.0 | 135.8 | 167.7 | +3.88 |
+| tt, vtune 1.0 V | out | 19.56 | 19.3 | 55.57 | 52.5 | 735.8 | 822.0 | +1.45 |
+
+The least margin over the tuning range is 53.97 deg, on v1 at vtune 1.0 V,
+against the 45 deg of the row, so the loop holds over the whole range
+(design review, finding 11). The output loop misses the 30 dB stretch row at
+every corner, because the tail conductance of Gm2b, whose inputs sit on the
+output pair, is most of its g_out.
+
+Before the coupling was modelled, the sizer predicted the v1 pole at 43.4 kHz
+at tt and at 1.4 to 1.7 times the bench everywhere. An ac run of the block
+with the v1 loop opened by a large inductor to the gates and a large
+capacitor from the gates to ground, which keeps the closed-loop operating
+point, gives the common-mode admittance of the v1 pair as 2.006 uS and
+10.525 pF at tt, a pole of 30.3 kHz. The operating point sums the
+conductances of the loads and pairs on v1 to 2.54 uS. The difference returns
+through the other loop. A common-mode step on v1 moves the tail current of
+Gm2a by g_cm, which moves the output common mode against its own loop, and
+Gm1b, whose inputs sit on the output, returns g_cm of that to v1 in the
+direction of the step. With the output loop opened as well the v1
+conductance turns negative (-3.88 uS), which shows the sign of the path. The
+sizer now takes
+
+    g_out' = g_out - g_cm,a g_cm,b / (g_out,other + G_other)
+
+off each node pair, with g_cm = g_t gm/(gm + gmb + gds + g_t) of a cell whose
+drains are held and G_other the loop transconductance of the other pair.
+At tt this gives 2.088 uS on v1 against the 2.006 uS of the ac run, and
+takes 0.547 uS off where the ac run shows 0.53 uS.
+
+At the four points at 125 C the v1 pole still simulates at 0.63 to 0.70 of
+the prediction. At ss_hot the gds of the loads from the tables sums to
+7.31 uS against 5.30 uS in the operating point. The loads sit at VSD 0.38 V
+between the table points of 0.30 V and 0.45 V, and gds, interpolated linearly
+across the knee, comes out high. This stays listed under
+orpine:study:predictions:cm_pole_v1 of signoff/pending. The other figures of
+both loops hold their tolerances at every point.

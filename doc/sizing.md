@@ -142,19 +142,25 @@ one sense VGS below vcm, which leaves them about 0.2 V at 1.08 V.
 
 ## 6 Common-mode loops
 
-The loop model (cmfb note, section 4) predicts a least phase margin of
+The loop model (cmfb note, section 4) predicted a least phase margin of
 50.4 degrees (tt at vtune 1.0 V, v1 loop) and a loop gain of 17.4 dB to
-37.0 dB against the 30 dB stretch row. With the mirror runs the tracking
-units stay within -7.3 % and +4.6 % of their share of the tails, and the
-predicted common-mode error within 8 mV everywhere except at the crossing
-ff_hot, where it is -23.5 mV.
+37.0 dB against the 30 dB stretch row in run S2. With the mirror runs the
+tracking units stay within -7.3 % and +4.6 % of their share of the tails,
+and the predicted common-mode error stays within 8 mV everywhere except at
+the crossing ff_hot, where it is -23.5 mV.
+
+Run S3 (`make write` with the coupling of the two loops in the model, cmfb
+note, section 9) leaves every size as it was and moves only the loop
+figures. It predicts a least margin of 50.0 degrees at the same point, a
+loop gain of 17.7 dB to 39.3 dB, and a v1 pole of 34.4 kHz at tt in place
+of 43.4 kHz.
 
 ## 7 Open points
 
 The headroom misses and the ff_hot common-mode error are listed in
-tests/known_misses. The prediction check, which re-simulates every figure of
-sections 4 to 6 with the tolerances of the report, is the next step, and the
-loop figures wait for the cmfb bench. The trim and the vtune ends take the
+tests/known_misses. The prediction check re-simulates every figure of
+sections 4 to 6 with the tolerances of the report, except the headroom
+margins, which make crossings measures (benches, section 4). The trim and the vtune ends take the
 mirror from xnb to the tails from the 10 um tables, and the noise integral
 takes C1/C2 as 2 and leaves out the flicker noise of the cells. The parasitic estimate counts the
 gate-drain overlap of Gm2b's pair twice, because its gates and drains sit on
