@@ -192,7 +192,10 @@ five cases hold, and the table below lists them in the form of section 2.
        orpine:cell:gm_cell:linear_range. The hd3 bench gives the sized
        biquad -16.3 dBc (ff_cold) to -35.4 dBc (ss_hot) at 200 mVpp (benches
        note, section 2), held against a behavioural cubic tone within 1 dB
-       (tests/hd3.test).
+       (tests/hd3.test). The cell study of gm_cell_v2 (gm_cell note,
+       section 8, run G1) gives cell HD3 of -37.0 dBc to -53.9 dBc against
+       -20.6 dBc to -36.0 dBc of the plain pair; the block with it is not
+       built yet.
    * - 2
      - A spec with gain_db = 6 is accepted, the four identical cells give
        H(0) = Gm1a/Gm1b = 1, and the prediction check passes because it

@@ -426,4 +426,114 @@ foreach corner [dict keys $corners] {
     } -result ok
 }
 
+# ------------------------------------------------------------------------------
+# gm_cell_v2, the constant-current cell with tuned degeneration
+# ------------------------------------------------------------------------------
+
+# The study trims the cell onto the Gm of the written sizes by the
+# degeneration gate and measures it at the trim (gm_cell note, section 7).
+source [file join $root study gm_cell_v2.tcl]
+set v2_runs [file join $runs v2]
+set v2_hand_tolerance 0.05
+set v2_headroom       0.05
+
+proc v2_corner {corner} {
+    global v2_results v2_runs
+    if {![info exists v2_results($corner)]} {
+        set v2_results($corner) [::gm_cell_v2::run_corner $corner $v2_runs]
+        set r $v2_results($corner)
+        puts [format "gm_cell_v2 %s: vdeg %.4f V, Gm %.2f uS for %.2f uS, tail %.1f uA,\
+            gain %.2f dB, HD3 %.1f dBc, ends %.3f and %.3f" $corner \
+            [dict get $r vdeg_trim] [dict get $r gm_us] [dict get $r gm_target_us] \
+            [dict get $r tail_ua] [dict get $r gain_db] [dict get $r hd3_db] \
+            [expr {[dict get $r gm_low_us] / [dict get $r gm_target_us]}] \
+            [expr {[dict get $r gm_high_us] / [dict get $r gm_target_us]}]]
+    }
+    return $v2_results($corner)
+}
+
+proc v2_least_margin {results} {
+    set margins [dict create]
+    dict for {name value} $results {
+        if {[regexp {^margin_(.*)_mv$} $name -> device]} {
+            dict set margins $device [expr {1e-3 * $value}]
+        }
+    }
+    return [orpine::measure::worst $margins least]
+}
+
+# Gm = gm/(2 (1 + gm/(2 g_deg))), with gm of one side of the pair and g_deg
+# the triode device beside the rppd of the passives table. With body set,
+# the sources that move with the signal also take gmb: the degeneration
+# term becomes (gm + gmb)/(2 g_deg).
+proc v2_hand_gm {results corner {body 0}} {
+    set passives [orpine::passives::read [file join $::root build char $corner passives.tcl]]
+    set sizes $::gm_cell_v2::sizes
+    set width  [expr {1e-6 * [dict get $sizes rdeg_w]}]
+    set length [expr {1e-6 * [dict get $sizes rdeg_l]}]
+    set resistance [expr {[dict get $passives rppd_sheet] * $length
+        / ($width + [dict get $passives rppd_delta_w]) + 2.0 * [dict get $passives rppd_end]}]
+    set g_deg [expr {1e-6 * [dict get $results gds_deg_us] + 1.0 / $resistance}]
+    set gm [expr {1e-6 * [dict get $results gm_pair_us]}]
+    set moved [expr {$body ? $gm + 1e-6 * [dict get $results gmb_pair_us] : $gm}]
+    return [expr {1e6 * $gm / (2.0 * (1.0 + $moved / (2.0 * $g_deg)))}]
+}
+
+package require orpine::passives
+
+foreach corner [dict keys $locked] {
+    test gm_cell_v2-$corner-trim "gm_cell_v2 trims onto the Gm of the sizes at $corner" -body {
+        set r [v2_corner $corner]
+        verdict [expr {[dict get $r trim_bracketed] == 1
+                && abs([dict get $r gm_us] / [dict get $r gm_target_us] - 1.0) <= 0.005}] \
+            [format "bracketed %g, Gm %.2f uS for %.2f uS" [dict get $r trim_bracketed] \
+                [dict get $r gm_us] [dict get $r gm_target_us]]
+    } -result ok
+
+    test gm_cell_v2-$corner-hd3 "gm_cell_v2 HD3 at 200 mVpp is at most -40 dBc at $corner" -body {
+        set hd3 [dict get [v2_corner $corner] hd3_db]
+        verdict [orpine::measure::at_most $hd3 $hd3_max_db] [format "HD3 %.1f dBc" $hd3]
+    } -result ok
+
+    test gm_cell_v2-$corner-gain "gm_cell_v2 gain is at least 34 dB at $corner" -body {
+        set gain [dict get [v2_corner $corner] gain_db]
+        verdict [orpine::measure::at_least $gain $gain_min_db] [format "gain %.2f dB" $gain]
+    } -result ok
+
+    test gm_cell_v2-$corner-headroom "every gm_cell_v2 device but the triode one keeps VDSsat + 50 mV at $corner" -body {
+        lassign [v2_least_margin [v2_corner $corner]] device margin
+        verdict [orpine::measure::at_least $margin $v2_headroom] \
+            [format "%s %.1f mV above VDSsat" $device [expr {1e3 * $margin}]]
+    } -result ok
+}
+
+test gm_cell_v2-tt-tune-ends "both gate ends at tt reach the tune rows, x0.769 and x1.429" -body {
+    set r [v2_corner tt]
+    set low  [expr {[dict get $r gm_low_us] / [dict get $r gm_target_us]}]
+    set high [expr {[dict get $r gm_high_us] / [dict get $r gm_target_us]}]
+    verdict [expr {$low <= $tune_low_max && $high >= $tune_high_min}] \
+        [format "ends %.3f and %.3f" $low $high]
+} -result ok
+
+test gm_cell_v2-tt-gm-hand "the degenerated Gm at tt from the operating point against the ac run" -body {
+    set r [v2_corner tt]
+    set hand [v2_hand_gm $r tt]
+    puts [format "gm_cell_v2 tt: Gm %.2f uS by hand, %.2f uS in the ac run" $hand [dict get $r gm_us]]
+    verdict [expr {abs($hand / [dict get $r gm_us] - 1.0) <= $v2_hand_tolerance}] \
+        [format "hand %.2f uS against %.2f uS" $hand [dict get $r gm_us]]
+} -result ok
+
+test gm_cell_v2-tt-gm-hand-body "the degenerated Gm at tt with the body effect of the moving sources" -body {
+    set r [v2_corner tt]
+    set hand [v2_hand_gm $r tt 1]
+    puts [format "gm_cell_v2 tt: Gm %.2f uS by hand with gmb, %.2f uS in the ac run" $hand [dict get $r gm_us]]
+    verdict [expr {abs($hand / [dict get $r gm_us] - 1.0) <= $v2_hand_tolerance}] \
+        [format "hand %.2f uS against %.2f uS" $hand [dict get $r gm_us]]
+} -result ok
+
+test gm_cell_v2-tt-gm-hand-doubled "a hand Gm with twice the pair gm misses the ac run" -body {
+    set r [dict replace [v2_corner tt] gm_pair_us [expr {2.0 * [dict get [v2_corner tt] gm_pair_us]}]]
+    expr {abs([v2_hand_gm $r tt 1] / [dict get [v2_corner tt] gm_us] - 1.0) > $v2_hand_tolerance}
+} -result 1
+
 cleanupTests

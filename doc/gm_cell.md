@@ -230,10 +230,86 @@ run S1.
 | gm_cell_in | no violation | 18 devices, 9 ports | 3382.4 | 106.3 |
 | tune_gen | no violation | 11 devices, 5 ports | 1552.5 | 45.5 |
 
-## 8 Open points
+## 8 gm_cell_v2
+
+gm_cell_v2 (templates/gm_cell_v2.spice) runs its tails at a fixed current
+at every corner and lowers Gm to its target with a degeneration between the
+split sources of the pair. The degeneration is an NMOS in triode, whose gate
+vdeg the tuning voltage drives, beside an rppd that sets the floor of Gm at
+the low end of vdeg. The cold corners, where the plain pair's trimmed tail is
+least, then run at the tail that ss_hot needs, and that current buys
+linearity. Each side's loads have their sources at vdd through an rppd, which
+lowers their noise. The tails are mirrored from ibias by bias_v2, a diode of
+the tails' length, so the tail current moves over the corners only with the
+mirror. The common-mode loop keeps its tracking and loop units.
+
+The sizes of the study are listed below.
+
+| Device | W/L (um) | Function |
+|---|---|---|
+| xa1, xa2, xb1, xb2 | 20/2.7 | input pair, two units a side, sources sa and sb |
+| xdeg | 60/1 | triode degeneration, gate at vdeg |
+| xrdeg | rppd 1/50 | degeneration floor, 12.9 kohm at tt |
+| xta1, xta2, xtb1, xtb2 | 10/8 | tails, two a side |
+| xc1, xc2, xd1, xd2 | 16.8/4 | tracking loads at pbias |
+| xe1, xe2, xf1, xf2 | 7.2/4 | loop loads at cmfb |
+| xrla, xrlb | rppd 1/3 | load source resistors |
+| xnb (bias_v2) | 5.4/8 | tail reference, fed by ibias |
+
+`tclsh study/gm_cell_v2.tcl` (run G1) trims vdeg by bisection onto the Gm
+that the sizer gives the plain pair at each corner, with the ideal
+common-mode loop and the floating 10 pF load of gm_cell_gm.sp, and then
+measures the gain, the headroom at rest and HD3 at 200 mVpp with the tone
+and load of gm_cell_hd3.sp. The figures are listed below beside those of
+the plain pair (section 6, run T1). Both HD3 rows are the cell's own.
+
+| Figure | tt | ss_hot | ff_cold | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| vdeg at the trim (V) | 0.588 | 0.648 | 0.579 | 0.607 | 0.592 |
+| tail, v2 (uA) | 42.4 | 41.1 | 43.6 | 41.2 | 43.5 |
+| HD3, v2 (dBc) | -39.7 | -37.0 | -53.9 | -38.1 | -50.8 |
+| HD3, plain pair (dBc) | -27.0 | -36.0 | -20.6 | -34.9 | -21.4 |
+| gain, v2 (dB) | 28.87 | 27.01 | 29.86 | 26.81 | 30.05 |
+| gain, plain pair (dB) | 28.94 | 27.20 | 30.30 | 27.07 | 30.35 |
+| least margin at rest, v2 (mV above VDSsat + 50 mV) | 104 | 48 | 128 | 32 | 143 |
+| Gm at vdeg 0.2 V and 1.0 V over the target | 0.514, 1.764 | 0.394, 1.180 | 0.661, 2.501 | 0.459, 1.300 | 0.554, 2.248 |
+
+At tt both ends of vdeg reach the tune rows (0.514 against at most 0.769,
+1.764 against at least 1.429), and every corner trims inside the range with
+at least 18 % of ceiling (ss_hot) and 34 % of floor (ff_cold). At the
+crossings the trims also lie inside, and the least margin at rest is
++119 mV at ss_cold, -15.7 mV at ff_hot (the pair, which the plain pair
+misses by 24 mV there), +48 mV at ss_bcs and +128 mV at ff_wcs.
+
+The degenerated Gm at tt agrees with the operating point when the body
+effect of the moving sources is kept: gm/(2 (1 + (gm + gmb)/(2 g_deg)))
+gives 98.90 uS against 97.42 uS in the ac run. Without gmb the relation
+gives 102.92 uS, 5.6 % high, so the sizer's relation for this cell must
+carry gmb.
+
+The cell HD3 improves by 1 dB to 33 dB over the plain pair and is least at
+the hot corners, where the tail leaves the least degeneration at the trim.
+It still misses -40 dBc by 0.3 dB at tt, 3.0 dB at ss_hot and 1.9 dB at
+sf_hot. The current does not follow the trim, so the block draws about the
+same at every corner. Four cells take 164 uA to 174 uA, and two common-mode
+loops with their sense tails at a sixteenth and their replicas at an eighth
+of a cell tail add about 21 uA, so with ibias the block comes to about
+190 uA at ss_hot and 201 uA at ff_cold, against the 200 uA row. This is an
+estimate from the cell runs. The block with gm_cell_v2 has not been sized,
+written or simulated.
+
+The study drives vdeg straight from vtune, which the gates allow because
+they draw no current. A generator that references vdeg to the pair's source,
+the sizer's cell type, the block flow with the benches at every corner and
+crossing, and the choice between the two cells are not built yet and are
+listed as orpine:cell:gm_cell:v2 in signoff/pending. The plain pair stays in
+the block until then.
+
+## 9 Open points
 
 The linear range is listed as orpine:cell:gm_cell:linear_range with the
 figures of section 6, and the gain and Q corrections as
 orpine:cell:gm_cell:output_gain. The test cases of the secant ratio, HD3 and the 34 dB
 gain at every corner and the headroom of xmv at the highest vtune stay in
-tests/known_misses.
+tests/known_misses, and so do the HD3 and gain cases of gm_cell_v2 and its
+hand Gm without the body effect.
