@@ -21,7 +21,9 @@ report (doc/sizer.md describes the command, the spec file and the outputs).
 The cells gm_cell, its input variant gm_cell_in, tune_gen and the common-mode
 cell cmfb are hand-written templates in templates/ whose sizes the sizer fills
 in. gm_cell was chosen by the study in study/gm_cell_repair.tcl (gm_cell note
-in doc/gm_cell.md) and cmfb by the probe study of doc/cmfb.md. The layouts of
+in doc/gm_cell.md) and cmfb by the probe study of doc/cmfb.md. The templates
+gm_cell_v2, bias_v2 and cmfb_v2 hold a candidate cell with tuned
+degeneration (gm_cell note, section 8), which the block does not use yet. The layouts of
 gm_cell, gm_cell_in and tune_gen are drawn at the sized values; cmfb, the
 capacitor arrays and the block are not drawn yet. The benches
 (doc/benches.md) judge every binding and stretch row on the schematic at the

@@ -298,6 +298,23 @@ of a cell tail add about 21 uA, so with ibias the block comes to about
 estimate from the cell runs. The block with gm_cell_v2 has not been sized,
 written or simulated.
 
+A first block with gm_cell_v2 was put together by hand from the written
+netlist (`tclsh study/gmc_biquad_v2.tcl FOLDER tt`, run B1): the four cells
+replaced by gm_cell_v2, Gm1a scaled by the 1.0909 of the written block,
+tune_gen replaced by bias_v2, vtune on every degeneration gate, and a
+cmfb_v2 whose master and replica have source resistors of the loads' drop.
+At tt the tune bench trims at vtune 0.506 V with f0 on target, but the
+passband gain is -3.97 dB and Q 0.769, and the supply current is 195.0 uA.
+The noise bench gives a DR of 61.33 dB and the hd3 bench -46.5 dBc, the
+first biquad HD3 below -40 dBc. The operating point shows why the gain
+fails. The hand-sized loops leave v1 at 0.607 V and the output at
+0.624 V, and the degeneration of each cell sits near its threshold, so its
+conductance follows the common mode of the cell's inputs: 16.9 uS in Gm1a,
+whose inputs are at vcm, against 143 uS in Gm1b, whose inputs sit on the
+output 76 mV lower. gm_cell_v2 therefore needs its input common mode held
+within a few mV at every corner, or a gate drive referenced to the source of
+each cell, before its Gm ratios can hold the gain and Q rows.
+
 The study drives vdeg straight from vtune, which the gates allow because
 they draw no current. A generator that references vdeg to the pair's source,
 the sizer's cell type, the block flow with the benches at every corner and
