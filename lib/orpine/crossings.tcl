@@ -10,6 +10,7 @@ package require orpine::sizes
 package require orpine::files
 package require orpine::size
 package require orpine::verify
+package require orpine::spice
 package provide orpine::crossings 1.0
 
 namespace eval ::orpine::crossings {
@@ -169,69 +170,34 @@ proc ::orpine::crossings::Subcircuits {path} {
         Fail "netlist $path not found"
     }
     set channel [open $path r]
-    set text [string tolower [read $channel]]
+    set text [read $channel]
     close $channel
 
-    # continuation lines joined, comments dropped
-    set cards {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\+(.*)$} $line -> rest]} {
-            if {[llength $cards] == 0} {
-                Fail "[file tail $path] begins with a continuation line"
-            }
-            lset cards end "[lindex $cards end] $rest"
-            continue
-        }
-        if {[regexp {^\s*(\*.*)?$} $line]} {
-            continue
-        }
-        lappend cards [regsub {\s*[;$].*$} $line ""]
+    # inline comments dropped
+    set lines [lmap line [::orpine::spice::lines $text] {regsub {\s*[;$].*$} $line ""}]
+    if {[catch {::orpine::spice::subcircuits $lines} cells]} {
+        Fail "[file tail $path]: $cells"
     }
 
     set subcircuits [dict create]
-    set current ""
-    foreach card $cards {
-        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $card =]]
-        set first [lindex $words 0]
-        switch -glob -- $first {
-            .subckt {
-                if {$current ne ""} {
-                    Fail "[file tail $path]: subcircuit [lindex $words 1] is opened inside $current"
-                }
-                set current [lindex $words 1]
-                if {$current eq "" || [dict exists $subcircuits $current]} {
-                    Fail "[file tail $path]: subcircuit \"$current\" has no name or is given twice"
-                }
-                set ports [lsearch -all -inline -not [lrange $words 2 end] *=*]
-                dict set subcircuits $current [dict create ports $ports elements {}]
+    dict for {name cell} $cells {
+        set elements {}
+        for {set index [expr {[dict get $cell first] + 1}]} {$index < [dict get $cell last]} {incr index} {
+            set line [lindex $lines $index]
+            if {[regexp {^\s*([*.].*)?$} $line]} {
+                continue
             }
-            .ends {
-                if {$current eq ""} {
-                    Fail "[file tail $path]: .ends outside a subcircuit"
-                }
-                set current ""
+            if {[catch {::orpine::spice::instance $line} instance]} {
+                Fail "[file tail $path]: $instance"
             }
-            .* {
+            if {$instance eq ""} {
+                set first [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+                Fail "[file tail $path]: element $first of $name is not a subcircuit instance"
             }
-            default {
-                if {$current eq ""} {
-                    continue
-                }
-                if {![string match x* $first]} {
-                    Fail "[file tail $path]: element $first of $current is not a subcircuit instance"
-                }
-                set plain [lsearch -all -inline -not [lrange $words 1 end] *=*]
-                if {[llength $plain] < 2} {
-                    Fail "[file tail $path]: instance $first of $current names no nodes and cell"
-                }
-                dict with subcircuits $current {
-                    lappend elements [list $first [lrange $plain 0 end-1] [lindex $plain end]]
-                }
-            }
+            lappend elements [list [dict get $instance name] [dict get $instance nodes] \
+                [dict get $instance cell]]
         }
-    }
-    if {$current ne ""} {
-        Fail "[file tail $path]: subcircuit $current has no .ends"
+        dict set subcircuits $name [dict create ports [dict get $cell ports] elements $elements]
     }
     return $subcircuits
 }

@@ -102,6 +102,33 @@ proc ::orpine::measure::read_columns {path count} {
 # Harmonic distortion
 # ------------------------------------------------------------------------------
 
+# cos and sin of every step of one turn over count samples
+proc ::orpine::measure::Twiddles {count} {
+    set turn [expr {2.0 * acos(-1.0)}]
+    set cosines {}
+    set sines {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend cosines [expr {cos($turn * $index / $count)}]
+        lappend sines   [expr {sin($turn * $index / $count)}]
+    }
+    return [list $cosines $sines]
+}
+
+# Amplitude of one DFT bin as {real imaginary}, scaled to the peak of a tone
+proc ::orpine::measure::Bin {samples cosines sines bin} {
+    set count [llength $samples]
+    set real 0.0
+    set imaginary 0.0
+    set index 0
+    foreach sample $samples {
+        set position [expr {($bin * $index) % $count}]
+        set real      [expr {$real + $sample * [lindex $cosines $position]}]
+        set imaginary [expr {$imaginary - $sample * [lindex $sines $position]}]
+        incr index
+    }
+    return [list [expr {2.0 * $real / $count}] [expr {2.0 * $imaginary / $count}]]
+}
+
 # The grid is held to 1e-6 of the span, not of the step, because wrdata prints
 # nine significant digits. Its rounding stays inside that tolerance while the
 # window starts within about 100 spans of time zero.
@@ -162,20 +189,12 @@ proc ::orpine::measure::harmonics {times values frequency} {
         error "waveform is flat"
     }
 
-    set pi [expr {acos(-1.0)}]
+    set centred [lmap sample $samples {expr {$sample - $mean}}]
+    lassign [Twiddles $count] cosines sines
     set result [dict create]
     foreach harmonic {1 2 3} {
-        set bin [expr {$harmonic * $whole}]
-        set real 0.0
-        set imaginary 0.0
-        set index 0
-        foreach sample $samples {
-            set phase [expr {2.0 * $pi * (($bin * $index) % $count) / $count}]
-            set real      [expr {$real + ($sample - $mean) * cos($phase)}]
-            set imaginary [expr {$imaginary - ($sample - $mean) * sin($phase)}]
-            incr index
-        }
-        dict set result h$harmonic [expr {2.0 / $count * hypot($real, $imaginary)}]
+        lassign [Bin $centred $cosines $sines [expr {$harmonic * $whole}]] real imaginary
+        dict set result h$harmonic [expr {hypot($real, $imaginary)}]
     }
 
     # A fundamental in rounding noise cannot be judged.

@@ -26,3 +26,4 @@ package ifneeded orpine::probe         1.0 [list source [file join $dir probe.tc
 package ifneeded orpine::spectrum      1.0 [list source [file join $dir spectrum.tcl]]
 package ifneeded orpine::settle        1.0 [list source [file join $dir settle.tcl]]
 package ifneeded orpine::crossings     1.0 [list source [file join $dir crossings.tcl]]
+package ifneeded orpine::spice         1.0 [list source [file join $dir spice.tcl]]

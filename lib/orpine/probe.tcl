@@ -5,6 +5,7 @@
 package require Tcl 8.6
 package require orpine::ngspice
 package require orpine::measure
+package require orpine::spice
 package provide orpine::probe 1.0
 
 namespace eval ::orpine::probe {
@@ -26,87 +27,6 @@ namespace eval ::orpine::probe {
 # Netlist reading
 # ------------------------------------------------------------------------------
 
-# Logical lines, continuation lines joined
-proc ::orpine::probe::Lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string trim $rest]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
-# Subcircuit name (lower case) -> ports, first and last line index. A
-# subcircuit defined twice is an error, because the probe could not tell
-# which copy the simulator takes.
-proc ::orpine::probe::Subcircuits {lines} {
-    set cells [dict create]
-    set open ""
-    set index 0
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} $line]
-        set card [string tolower [lindex $fields 0]]
-        if {$card eq ".subckt"} {
-            if {$open ne ""} {
-                error "subcircuit [lindex $fields 1] opens inside $open at line [expr {$index + 1}]"
-            }
-            set open [string tolower [lindex $fields 1]]
-            if {[dict exists $cells $open]} {
-                error "subcircuit $open is defined twice"
-            }
-            set ports [lmap field [lrange $fields 2 end] {
-                if {[string first = $field] >= 0} break
-                string tolower $field
-            }]
-            dict set cells $open [dict create ports $ports first $index]
-        } elseif {$card eq ".ends"} {
-            if {$open eq ""} {
-                error ".ends without .subckt at line [expr {$index + 1}]"
-            }
-            dict set cells $open last $index
-            set open ""
-        }
-        incr index
-    }
-    if {$open ne ""} {
-        error "subcircuit $open has no .ends"
-    }
-    return $cells
-}
-
-# An instance line as name, nodes and cell (lower case), or "" for any other line
-proc ::orpine::probe::Instance {line} {
-    set fields [regexp -all -inline {\S+} $line]
-    if {![regexp -nocase {^x} [lindex $fields 0]]} {
-        return ""
-    }
-    set names [lmap field [lrange $fields 1 end] {
-        if {[string first = $field] >= 0} break
-        string tolower $field
-    }]
-    if {[llength $names] < 2} {
-        error "instance line has no cell: $line"
-    }
-    return [dict create name [string tolower [lindex $fields 0]] \
-        nodes [lrange $names 0 end-1] cell [lindex $names end]]
-}
-
-# Instances of a subcircuit body, each with its line index
-proc ::orpine::probe::Body {lines cell} {
-    set instances {}
-    for {set index [expr {[dict get $cell first] + 1}]} {$index < [dict get $cell last]} {incr index} {
-        set instance [Instance [lindex $lines $index]]
-        if {$instance ne ""} {
-            dict set instance index $index
-            lappend instances $instance
-        }
-    }
-    return $instances
-}
-
 # Node of an instance at a port of its cell
 proc ::orpine::probe::Node {cells instance port} {
     set ports [dict get $cells [dict get $instance cell] ports]
@@ -123,7 +43,7 @@ proc ::orpine::probe::Node {cells instance port} {
 proc ::orpine::probe::Gates {lines cells name port} {
     variable pmos
     set gates {}
-    foreach instance [Body $lines [dict get $cells $name]] {
+    foreach instance [::orpine::spice::body $lines [dict get $cells $name]] {
         set nodes [dict get $instance nodes]
         set cell  [dict get $instance cell]
         set where [lsearch -all -exact $nodes $port]
@@ -162,8 +82,8 @@ proc ::orpine::probe::loops {text block} {
     variable sense
     variable pmos
 
-    set lines [Lines $text]
-    set cells [Subcircuits $lines]
+    set lines [::orpine::spice::lines $text]
+    set cells [::orpine::spice::subcircuits $lines]
     set block [string tolower $block]
     if {![dict exists $cells $block]} {
         error "subcircuit $block not found"
@@ -171,7 +91,7 @@ proc ::orpine::probe::loops {text block} {
     if {![dict exists $cells $amplifier]} {
         error "loop amplifier $amplifier not found"
     }
-    set instances [Body $lines [dict get $cells $block]]
+    set instances [::orpine::spice::body $lines [dict get $cells $block]]
 
     # loop nets
     set loops {}
@@ -251,13 +171,13 @@ proc ::orpine::probe::loops {text block} {
 proc ::orpine::probe::insert {text block} {
     variable suffix
     set loops [loops $text $block]
-    set lines [Lines $text]
-    set cells [Subcircuits $lines]
+    set lines [::orpine::spice::lines $text]
+    set cells [::orpine::spice::subcircuits $lines]
     set cell  [dict get $cells [string tolower $block]]
 
     # every node of the block, so that a new node cannot join an old one
     set used {}
-    foreach instance [Body $lines $cell] {
+    foreach instance [::orpine::spice::body $lines $cell] {
         lappend used {*}[dict get $instance nodes]
     }
     lappend used {*}[dict get $cell ports]
@@ -433,10 +353,11 @@ proc ::orpine::probe::DeckNode {ports connections instance net} {
 # netlist. The deck instantiates the block once as an x line.
 proc ::orpine::probe::deck {text block loops ports} {
     variable sweep
+    variable suffix
     set block [string tolower $block]
     set instances {}
-    foreach line [Lines $text] {
-        set instance [Instance $line]
+    foreach line [::orpine::spice::lines $text] {
+        set instance [::orpine::spice::instance $line]
         if {$instance ne "" && [dict get $instance cell] eq $block} {
             lappend instances $instance
         }
@@ -466,7 +387,7 @@ proc ::orpine::probe::deck {text block loops ports} {
     foreach loop $loops {
         set loop_name [dict get $loop name]
         set net   [DeckNode $ports $connections $name [dict get $loop net]]
-        set gates $name.[dict get $loop net][set ::orpine::probe::suffix]
+        set gates $name.[dict get $loop net]$suffix
         set source  v.$name.vprobe_$loop_name
         set current i.$name.iprobe_$loop_name
         lappend body \
@@ -513,7 +434,7 @@ proc ::orpine::probe::signoff_deck {text header} {
 # pm_deg_LOOP, unity_hz_LOOP and pole_hz_LOOP, with the names of the loops.
 proc ::orpine::probe::run {deck_text netlist_text netlist_name block folder args} {
     set probed [insert $netlist_text $block]
-    set cells  [Subcircuits [Lines [dict get $probed text]]]
+    set cells  [::orpine::spice::subcircuits [::orpine::spice::lines [dict get $probed text]]]
     set ports  [dict get $cells [string tolower $block] ports]
 
     file mkdir $folder

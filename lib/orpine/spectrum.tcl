@@ -55,20 +55,6 @@ proc ::orpine::spectrum::read_record {path} {
 # Harmonics
 # ------------------------------------------------------------------------------
 
-proc ::orpine::spectrum::Bin {samples cosines sines bin} {
-    set count [llength $samples]
-    set real 0.0
-    set imaginary 0.0
-    set index 0
-    foreach sample $samples {
-        set position [expr {($bin * $index) % $count}]
-        set real      [expr {$real + $sample * [lindex $cosines $position]}]
-        set imaginary [expr {$imaginary - $sample * [lindex $sines $position]}]
-        incr index
-    }
-    return [list [expr {2.0 * $real / $count}] [expr {2.0 * $imaginary / $count}]]
-}
-
 proc ::orpine::spectrum::Degrees {radians} {
     set pi [expr {acos(-1.0)}]
     set wrapped [expr {fmod($radians, 2.0 * $pi)}]
@@ -147,19 +133,13 @@ proc ::orpine::spectrum::harmonics {times values frequency} {
         error "record is flat"
     }
 
-    # twiddle table
-    set turn [expr {2.0 * acos(-1.0)}]
-    set cosines {}
-    set sines {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend cosines [expr {cos($turn * $index / $count)}]
-        lappend sines   [expr {sin($turn * $index / $count)}]
-    }
+    lassign [orpine::measure::Twiddles $count] cosines sines
 
     # harmonic bins
     set result [dict create periods $whole samples_per_period $per_period]
     for {set harmonic 1} {$harmonic <= $harmonic_count} {incr harmonic} {
-        lassign [Bin $samples $cosines $sines [expr {$harmonic * $whole}]] real imaginary
+        lassign [orpine::measure::Bin $samples $cosines $sines [expr {$harmonic * $whole}]] \
+            real imaginary
         dict set result h$harmonic [expr {hypot($real, $imaginary)}]
         set angle($harmonic) [expr {atan2($imaginary, $real)}]
     }
@@ -185,7 +165,7 @@ proc ::orpine::spectrum::harmonics {times values frequency} {
         if {$bin % $whole == 0} {
             continue
         }
-        lassign [Bin $samples $cosines $sines $bin] real imaginary
+        lassign [orpine::measure::Bin $samples $cosines $sines $bin] real imaginary
         set amplitude [expr {hypot($real, $imaginary)}]
         if {$amplitude > $floor} {
             set floor $amplitude

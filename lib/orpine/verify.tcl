@@ -64,10 +64,9 @@ namespace eval ::orpine::verify {
         tune_fixed  {deck tune.sp       corner {process temp vdd res cap} params {vcm ibias cload fref vtune_low vtune_high}}
         noise       {deck noise.sp      corner {process temp vdd res cap} params {vcm ibias cload fref vtune_low vtune_high swing_vpp band_low band_high}}
         cell        {deck gm_cell_gm.sp corner {process temp vdd res}     params {vcm ibias}}
-        cmfb        {deck cmfb.sp       corner {process temp vdd res cap} params {vcm ibias cload fref vtune_low vtune_high}}
         cmfb_fixed  {deck cmfb.sp       corner {process temp vdd res cap} params {vcm ibias cload fref vtune_low vtune_high}}
     }
-    variable trimmed {tune noise cmfb}
+    variable trimmed {tune noise}
 
     # The points of the loop predictions at the ends of the vtune range
     variable ends {
@@ -850,17 +849,14 @@ proc ::orpine::verify::verify {spec path build jobs {progress ""} {benches ""} {
         }
     }
 
-    # tune, noise and the loops at every corner, f0 at each predicted trim,
-    # and the loops at the ends of the vtune range
+    # tune and noise at every corner, f0 at each predicted trim, and the
+    # loops at the ends of the vtune range
     set runs_folder [file join $folder verify]
     file delete -force $runs_folder
     set first [dict create]
     foreach corner $corners {
         foreach bench {tune noise} {
             dict set first $bench@$corner [Run $spec $benches $runs_folder $bench $corner]
-        }
-        if {[Needs $predictions cmfb $corner]} {
-            dict set first cmfb@$corner [Run $spec $benches $runs_folder cmfb $corner]
         }
         if {[dict exists $predictions f0@$corner] && [dict exists $all vtune_trim@$corner]} {
             dict set first tune_fixed@$corner [Run $spec $benches $runs_folder tune_fixed $corner \
@@ -880,18 +876,23 @@ proc ::orpine::verify::verify {spec path build jobs {progress ""} {benches ""} {
     }
     set runs [run_benches $first $netlist $jobs $progress]
 
-    # the cell at the trim of the tune bench
+    # the cell and the loops at the trim of the tune bench, which the cmfb
+    # deck takes as both ends of its range
     set second [dict create]
     foreach corner $corners {
-        if {![Needs $predictions cell $corner]} {
-            continue
+        foreach {bench kind} {cell cell cmfb cmfb_fixed} {
+            if {![Needs $predictions $bench $corner]} {
+                continue
+            }
+            if {[catch {Trim $runs $corner} vtune]} {
+                dict set runs $bench@$corner [dict create bench $kind corner $corner settings {} \
+                    folder "" error $vtune]
+                continue
+            }
+            set run [Run $spec $benches $runs_folder $kind $corner $vtune]
+            dict set run folder [file join $runs_folder ${bench}_$corner]
+            dict set second $bench@$corner $run
         }
-        if {[catch {Trim $runs $corner} vtune]} {
-            dict set runs cell@$corner [dict create bench cell corner $corner settings {} \
-                folder "" error $vtune]
-            continue
-        }
-        dict set second cell@$corner [Run $spec $benches $runs_folder cell $corner $vtune]
     }
     set runs [dict merge $runs [run_benches $second $netlist $jobs $progress]]
 

@@ -371,7 +371,8 @@ The same probe was drawn by hand into a copy of the netlist at vtune
 The bench at the trims of run SO1 and the sizer's prediction (run S3, the
 model below) are listed below for both loops. The prediction check
 (bin/orpine-sizer verify) runs the same deck at every corner of the spec
-file and at both vtune ends at tt, and holds the loop gain to 3 dB, the
+file, with both ends of its range at the vtune that the tune bench trimmed
+there, and at both vtune ends at tt, and holds the loop gain to 3 dB, the
 margin to 10 deg, the pole to 25 % and the common-mode error to 15 mV.
 
 | Point | Loop | Loop gain, bench (dB) | Loop gain, sizer (dB) | PM, bench (deg) | PM, sizer (deg) | Pole, bench (kHz) | Pole, sizer (kHz) | CM error, bench (mV) |
