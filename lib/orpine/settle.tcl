@@ -27,16 +27,7 @@ namespace eval ::orpine::settle {
 # wrdata file of the supply bench: time, outp, outn and vdd on one scale
 proc ::orpine::settle::read {path} {
     lassign [::orpine::measure::read_columns $path 4] times outp outn supply
-    set previous {}
-    set index 0
-    foreach time $times {
-        if {$previous ne "" && $time <= $previous} {
-            error "time of $path not strictly increasing at point $index\
-                ($previous then $time)"
-        }
-        set previous $time
-        incr index
-    }
+    ::orpine::measure::Increasing $times "time of $path"
     set diff   [lmap p $outp n $outn {expr {$p - $n}}]
     set common [lmap p $outp n $outn {expr {($p + $n) / 2.0}}]
     return [dict create times $times diff $diff common $common supply $supply]

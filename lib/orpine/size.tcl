@@ -1510,6 +1510,8 @@ proc ::orpine::size::LoopInputs {result corner id_tail loop} {
         set g_tail [expr {[dict get $tail gds_id] * $current}]
         set driven [expr {$moving ? $gm + $gds : $gds}]
         set g_out [expr {$g_out + $g_tail * $driven / ($gm + $gmb + $gds + $g_tail)}]
+        # The path to the other loop runs through a cell of factor 1 (Gm2a
+        # from v1, Gm1b from the output), with its drains held.
         if {$factor == 1.0} {
             set g_cm [expr {$g_tail * $gm / ($gm + $gmb + $gds + $g_tail)}]
         }
