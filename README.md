@@ -32,6 +32,10 @@ bench inserts into a copy of the netlist (doc/cmfb.md), and the prediction
 check `bin/orpine-sizer verify` re-simulates the sizer's figures. Everything that is not met or not
 built yet is listed in signoff/pending, which `make test` prints.
 
+This release has no tuning loop, so vtune must follow temperature and supply:
+at a fixed vtune f0 moves with both, with the supply through xmr of tune_gen,
+whose gate is at vdd.
+
 ## 2 Tools
 
 The tools below must be on PATH. They come with the machine image, and

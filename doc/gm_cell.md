@@ -34,7 +34,7 @@ ibias ports, so the block's port table is unchanged.
 
 | Port | Direction | Function |
 |---|---|---|
-| vtune | input | tuning voltage, 0.2 V to 1.0 V |
+| vtune | input | tuning voltage, 0.2 V to 1.0 V, set for the present temperature and supply |
 | ibias | input | bias current, 5 uA nominal, sunk by the cell |
 | nbias | output | tail gate of every gm_cell |
 | vdd, vss | supply | 1.2 V nominal |
